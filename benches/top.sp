@@ -1,0 +1,134 @@
+orpin top: power-up calibration and conveying, whole circuit with its search logic
+* ============================================================================
+* top.sp  Whole circuit with orpin_sar in d_cosim
+* ============================================================================
+.include spice/orpin_analog.spice
+.include spice/orpin.spice
+
+* Norton current during calibration and the offset windows, for the case of
+* a large offset; zero for every specification row.
+.param ical = 0
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+* VDDL first; VDD ramps after rst_n is released, so that good must hold the
+* search until the bias runs.
+vddl vddl 0 pwl(0 0 1u {vddl})
+vdd  vdd  0 pwl(0 0 3u 0 13u {vdd})
+
+* ----------------------------------------------------------------------------
+* Y, sense-FET and Z load
+* ----------------------------------------------------------------------------
+
+vy      yset  0 pwl(0 2.1 75u 2.1 75.001u 1.8 80u 1.8 80.001u 2.4 85u 2.4 85.001u 2.1)
+ry      yset  y 1k
+vswitch yhold 0 pwl(0 2.1 75u 2.1 75.001u 1.8 80u 1.8 80.001u 2.4 85u 2.4 85.001u 2.1)
+rsense  x yhold 20k
+vsense  x xsense 0
+isense  xsense yhold pwl(0 {ical} 86u {ical} 86.001u -100u 90u -100u 90.001u -50u 94u -50u
++                   94.001u 0 98u 0 98.001u 50u 102u 50u 102.001u 100u)
+cx      x 0 1p
+
+vzmeas z zload 0
+rz     zload zref 2k
+cz     zload zref 1p
+vzref  zref 0 2.5
+
+* ----------------------------------------------------------------------------
+* Search logic
+* ----------------------------------------------------------------------------
+
+vclk  clk_a   0 pulse(0 {vddl} 0.5u 1n 1n 499n 1u)
+vrst  rst_n_a 0 pwl(0 0 2.2u 0 2.201u {vddl})
+
+.model bridge_in  adc_bridge (in_low=0.5 in_high=1.2 rise_delay=1n fall_delay=1n)
+.model bridge_out dac_bridge (out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n)
+.model sar_model  d_cosim    (simulation="$ROOT/build/cosim/orpin_sar_cosim.so" delay=1n)
+
+a_in  [clk_a rst_n_a good_a cmp_a] [clk rst_n good cmp] bridge_in
+a_sar [cmp good rst_n clk] [done cmp_clk rst_cap cal code5 code4 code3 code2 code1 code0]
++     sar_model
+a_out [done cmp_clk rst_cap cal code5 code4 code3 code2 code1 code0]
++     [done_a cmp_clk_a rst_cap_a cal_a code5_a code4_a code3_a code2_a code1_a code0_a]
++     bridge_out
+
+* ----------------------------------------------------------------------------
+* Circuit
+* ----------------------------------------------------------------------------
+
+* next stage of the circuit's outputs
+xloadcmp  cmp_a  0 0 vddl vddl cmp_in  sky130_fd_sc_hd__buf_1
+xloadgood good_a 0 0 vddl vddl good_in sky130_fd_sc_hd__buf_1
+
+xdut y x z vdd vddl 0 code5_a code4_a code3_a code2_a code1_a code0_a cal_a rst_cap_a
++    cmp_clk_a cmp_a good_a orpin
+
+.tran 10n 106u 0 10n
+
+.control
+save i(vzmeas) i(vsense) i(vdd) i(vddl) good_a done_a code5_a code4_a code3_a code2_a code1_a code0_a
+run
+
+* ngspice computes on after a failed measure, so every figure below rests on
+* these two, and none is printed unless the search ended before the windows.
+meas tran good_s when v(good_a)=0.9 rise=1
+meas tran done_s when v(done_a)=0.9 rise=1
+let precal_from = good_s - 4u
+
+if done_s < 70u
+  let search_us = (done_s - good_s) * 1e6
+  print search_us
+
+  * settled currents, Ix as the Norton source's own
+  meas tran iz_precal avg i(vzmeas) from=$&precal_from to=$&good_s
+  meas tran ix_precal avg i(vsense) from=$&precal_from to=$&good_s
+  meas tran iz_y21  avg i(vzmeas) from=72u  to=74u
+  meas tran ix_y21  avg i(vsense) from=72u  to=74u
+  meas tran iz_y18  avg i(vzmeas) from=78u  to=80u
+  meas tran ix_y18  avg i(vsense) from=78u  to=80u
+  meas tran iz_y24  avg i(vzmeas) from=83u  to=85u
+  meas tran ix_y24  avg i(vsense) from=83u  to=85u
+  meas tran iz_m100 avg i(vzmeas) from=88u  to=90u
+  meas tran ix_m100 avg i(vsense) from=88u  to=90u
+  meas tran iz_m50  avg i(vzmeas) from=92u  to=94u
+  meas tran ix_m50  avg i(vsense) from=92u  to=94u
+  meas tran iz_zero avg i(vzmeas) from=96u  to=98u
+  meas tran ix_zero avg i(vsense) from=96u  to=98u
+  meas tran iz_p50  avg i(vzmeas) from=100u to=102u
+  meas tran ix_p50  avg i(vsense) from=100u to=102u
+  meas tran iz_p100 avg i(vzmeas) from=104u to=106u
+  meas tran ix_p100 avg i(vsense) from=104u to=106u
+
+  * idle supply current, both rails
+  meas tran idd_idle  avg i(vdd)  from=96u to=98u
+  meas tran iddl_idle avg i(vddl) from=96u to=98u
+  let supply_ua = -(idd_idle + iddl_idle) * 1e6
+  print supply_ua
+
+  * trim code found
+  meas tran bit5 find v(code5_a) at=74u
+  meas tran bit4 find v(code4_a) at=74u
+  meas tran bit3 find v(code3_a) at=74u
+  meas tran bit2 find v(code2_a) at=74u
+  meas tran bit1 find v(code1_a) at=74u
+  meas tran bit0 find v(code0_a) at=74u
+  let trim_code = 32 * (bit5 > 0.9) + 16 * (bit4 > 0.9) + 8 * (bit3 > 0.9) + 4 * (bit2 > 0.9) + 2 * (bit1 > 0.9) + (bit0 > 0.9)
+  print trim_code
+
+  * table for orpin.measure
+  echo "precal $&ix_precal $&iz_precal" > settled.txt
+  echo "offset $&ix_y21 $&iz_y21" >> settled.txt
+  echo "offset $&ix_y18 $&iz_y18" >> settled.txt
+  echo "offset $&ix_y24 $&iz_y24" >> settled.txt
+  echo "step $&ix_m100 $&iz_m100" >> settled.txt
+  echo "step $&ix_m50 $&iz_m50" >> settled.txt
+  echo "step $&ix_zero $&iz_zero" >> settled.txt
+  echo "step $&ix_p50 $&iz_p50" >> settled.txt
+  echo "step $&ix_p100 $&iz_p100" >> settled.txt
+else
+  echo "calibration had not ended when the measurement windows began"
+end
+.endc
+.end

@@ -1,0 +1,121 @@
+====================
+orpin design review
+====================
+
+1 Result
+========
+
+The plan was reviewed before any design work by reviewers who were given only
+the requirements and the plan. Each finding below came with a failing case
+worked by hand. The plan was fixed for every finding, and no limit of the
+specification was eased. A second reading of the plan later added two cases
+(S1 and S2).
+
+The table gives each finding with the run that covers it. A run named as
+"later" does not exist yet and is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An offset of +1.24 uA ends the search at code 36 with +0.24 uA left,
+       although code 37 leaves -0.01 uA. The search truncates, so the
+       residual lies between 0 and one LSB.
+     - high
+     - A half-unit (0.125 uA) cascoded PMOS source on ZI while cal = 1, so
+       that the search rounds.
+     - top bench offset rows at every corner; the logic's cosim test
+       (tests/test_cosim.py) with targets that must round. The Icarus logic
+       bench is later.
+   * - R2
+     - An offset of -0.01 uA drops the MSB and ends at code 31, so the
+       31-to-32 step error (0.18 uA at 3 sigma with 2.5 um\ :sup:`2` units)
+       adds to the residual, about 0.5 uA at Y = 2.4 V.
+     - high
+     - Unit sinks sized for a carry error of at most 0.06 uA at 3 sigma, and
+       the carry error given its own line in the offset budget.
+     - dac bench, rows dac_carry (every corner) and dac_carry_mismatch
+       (8 samples at tt).
+   * - R3
+     - At ff_hot a DAC unit copied from the beta-multiplier alone grows 1.5
+       to 1.9 times, the LSB reaches 0.4 uA and LSB/2 takes 0.2 uA of the
+       0.5 uA offset.
+     - high
+     - A DAC reference that sums the beta-multiplier current with a VGS/R
+       current, within 15% of 0.25 uA at every corner.
+     - dac bench, rows dac_lsb and dac_span at every corner.
+   * - R4
+     - An uncascoded 8 uA PMOS source loses about 0.24 uA when ZI moves from
+       1.0 V in calibration to 2.5 V in run mode.
+     - high
+     - Cascoded DAC sources, steering switches kept saturated from ZI = 0.95 V,
+       and 50 MOhm or more at ZI.
+     - dac bench, row dac_zi_shift; top bench offset rows.
+   * - R5
+     - With the sense-FET off during calibration the search never sees the
+       current that the op-amp offset drives through 20 kOhm in run mode,
+       so 6 mV of offset leaves about 0.54 uA.
+     - high
+     - The sense-FET conducts with zero drain current during calibration.
+       Every bench keeps the Norton 20 kOhm in place.
+     - top bench offset and offset_mismatch rows, calibrated with the
+       20 kOhm in place.
+   * - R6
+     - At ss_cold, 4.5 V and -100 uA the P follower falls into triode when
+       headroom is worked at the quiescent current, and at +100 uA the N
+       follower runs out of gate drive.
+     - high
+     - Followers and mirrors sized for 0.25 V of overdrive at 100 uA or
+       less, cascode biases set for 100 uA, the N follower's body on its
+       source, tg_load of 1 kOhm or less.
+     - dc bench rows current_gain and nonlinearity at every corner with Y up
+       to 2.5 V; loop bench at -100, 0 and +100 uA; tgate bench row
+       tgate_load.
+   * - R7
+     - VDDL is up, rst_n is released at 2 us and VDD ramps over 100 us. The
+       search runs without bias, clears every bit and ends at code 0 with
+       8 uA at Z.
+     - high
+     - A good signal from the bias, low while VDD is absent and rising at
+       least 10 us after VDD passes about 4.2 V. It passes two flops and is
+       ANDed into rst_n, and a fall of good restarts the search.
+     - top bench, whose VDD ramp ends after rst_n rises. Power-up cases for
+       both supply orders and both ramps are later.
+   * - R8
+     - At ss_cold VREF is 0.95 V against a 1.0 V threshold of a 5 V NMOS
+       input pair, and a 5 mV decision takes about 2.5 us.
+     - medium
+     - A native 5 V NMOS input pair (nfet_05v0_nvt), which keeps the thick
+       oxide that CAP's swing needs.
+     - comparator bench, row comparator_decision at every corner.
+   * - R9
+     - The top bench's run time was not budgeted against CI's 30 minutes.
+     - medium
+     - Each top run within 4 minutes of one core at tt, calibration started
+       as soon as good rises, and steps of at most 10 ns between source
+       breakpoints.
+     - the top run time recorded in the README with the run that made it.
+   * - S1
+     - A bias whose start-up only kicks the loop through a capacitor starts
+       on a 1 us ramp but stays dead on a 100 us ramp. Its final current is
+       then leakage, already settled, so the settling time alone passes.
+     - high
+     - A level-sensing start-up that stays on while the loop carries no
+       current. The startup bench also prints the settled bias current of
+       each ramp, held between 5 and 20 uA.
+     - startup bench, rows startup and bias_current at every corner.
+   * - S2
+     - VREF had no source-resistance limit. A 94 kOhm divider leaves 7% of
+       the previous trial's excursion on CAP, so an offset of +3.65 uA keeps
+       bit 4 wrongly and ends at -0.35 uA.
+     - high
+     - VREF's source resistance held to 15 kOhm or less, so CAP resets
+       through tg_reset and the divider with time constants to spare.
+     - comparator bench, row vref_source; top bench case with 3.65 uA
+       through the source during calibration, row offset_large.

@@ -1,0 +1,165 @@
+# ============================================================================
+# measure.py  Figures from the dc and top bench outputs
+# ============================================================================
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+FULL_SCALE  = 100e-6   # A, each way
+GRID_SLACK  = 1e-10    # A, rounding of the swept source
+MICRO       = 1e6      # A to uA
+LABELS      = ("precal", "offset", "step")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Input
+# ----------------------------------------------------------------------------
+
+def read_lines(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file")
+
+    lines = [(number, line.split())
+             for number, line in enumerate(text.splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    return lines
+
+
+def to_number(path, number, token):
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasureError(f"{path}: line {number}: '{token}' is not a number")
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: line {number}: '{token}' is not finite")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# DC transfer
+# ----------------------------------------------------------------------------
+
+def read_transfer(path):
+    lines = read_lines(path)
+
+    width = len(lines[0][1])
+    if width % 2:
+        raise MeasureError(f"{path}: {width} columns, not pairs of Ix and Iz")
+    rows = []
+    for number, tokens in lines:
+        if len(tokens) != width:
+            raise MeasureError(f"{path}: line {number}: {len(tokens)} columns, "
+                               f"line {lines[0][0]} has {width}")
+        rows.append([to_number(path, number, token) for token in tokens])
+    table = np.array(rows)
+
+    ix = table[:, 0]
+    for sweep in range(1, width // 2):
+        if not np.allclose(table[:, 2 * sweep], ix, rtol=0, atol=GRID_SLACK):
+            raise MeasureError(f"{path}: sweep {sweep + 1} is not on the Ix "
+                               f"grid of sweep 1")
+    if np.any(np.diff(ix) <= 0):
+        raise MeasureError(f"{path}: Ix does not increase strictly")
+    if ix[0] > -FULL_SCALE + GRID_SLACK or ix[-1] < FULL_SCALE - GRID_SLACK:
+        raise MeasureError(f"{path}: Ix runs from {ix[0] * MICRO:g} to "
+                           f"{ix[-1] * MICRO:g} uA, short of +-100 uA")
+    if np.count_nonzero(np.abs(ix) <= FULL_SCALE + GRID_SLACK) < 3:
+        raise MeasureError(f"{path}: fewer than 3 points within +-100 uA")
+
+    return ix, [table[:, 2 * sweep + 1] for sweep in range(width // 2)]
+
+
+def gain_error_pct(ix, iz):
+    low, zero, high = np.interp([-FULL_SCALE, 0.0, FULL_SCALE], ix, iz)
+    k_plus  = (high - zero) / FULL_SCALE
+    k_minus = (zero - low) / FULL_SCALE
+    return 100 * max(abs(k_plus - 1), abs(k_minus - 1))
+
+
+def inl_ua(ix, iz):
+    inside = np.abs(ix) <= FULL_SCALE + GRID_SLACK
+    slope, intercept = np.polyfit(ix[inside], iz[inside], 1)
+    return MICRO * np.max(np.abs(iz[inside] - (slope * ix[inside] + intercept)))
+
+
+def transfer(path):
+    ix, sweeps = read_transfer(path)
+    return {
+        "gain_error_pct": max(gain_error_pct(ix, iz) for iz in sweeps),
+        "inl_ua":         max(inl_ua(ix, iz) for iz in sweeps),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Settled top-bench values
+# ----------------------------------------------------------------------------
+
+def settled(path):
+    errors = {label: [] for label in LABELS}
+    for number, tokens in read_lines(path):
+        if len(tokens) != 3:
+            raise MeasureError(f"{path}: line {number}: {len(tokens)} fields, "
+                               f"expected label, ix and iz")
+        label = tokens[0]
+        if label not in errors:
+            raise MeasureError(f"{path}: line {number}: unknown label '{label}'")
+        ix, iz = (to_number(path, number, token) for token in tokens[1:])
+        errors[label].append(abs(iz - ix))
+
+    missing = [label for label in LABELS if not errors[label]]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)} lines")
+
+    return {
+        "offset_precal_ua": MICRO * max(errors["precal"]),
+        "offset_ua":        MICRO * max(errors["offset"]),
+        "convey_error_ua":  MICRO * max(errors["step"]),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    # Usage errors are kept to one line, like every other failure.
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m orpin.measure")
+    commands = parser.add_subparsers(dest="command", required=True,
+                                     parser_class=Parser)
+    commands.add_parser("transfer").add_argument("file")
+    commands.add_parser("settled").add_argument("file")
+
+    try:
+        arguments = parser.parse_args(argv)
+        measure = transfer if arguments.command == "transfer" else settled
+        figures = measure(arguments.file)
+    except MeasureError as error:
+        print(f"orpin.measure: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,14 @@
+* ============================================================================
+* orpin_core.spice  Conveyor core, op-amp and both supply mirrors
+* ============================================================================
+.subckt orpin_core y x xfb zi vdd vss nbias pbias ncas pcas
+
+xopamp y xfb x sup_hi sup_lo vdd vss nbias pbias orpin_opamp
+xtop   sup_hi zi vdd pcas orpin_mirror_p
+xbot   sup_lo zi vss ncas orpin_mirror_n
+
+* wire loads, estimated
+cw_sup_hi sup_hi vss 10f
+cw_sup_lo sup_lo vss 10f
+cw_zi     zi     vss 20f
+.ends orpin_core

@@ -1,0 +1,43 @@
+* ============================================================================
+* orpin_opamp.spice  Two-stage Miller op-amp, push-pull follower output
+* ============================================================================
+.subckt orpin_opamp inp inm out sup_hi sup_lo vdd vss nbias pbias
+
+* tail, 20 uA
+xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17 $ pbias unit, 10 uA
+xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17 $ pbias unit, 10 uA
+
+* input pair
+xin1 d1    inm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=20 as=20 pd=81 ps=81 $ gm for 15 MHz with cc, low offset
+xin2 stage inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=20 as=20 pd=81 ps=81 $ matched to xin1
+
+* first-stage load
+xload1 d1    d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=10 as=10 pd=41 ps=41 $ 0.15 V overdrive at 10 uA
+xload2 stage d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=10 as=10 pd=41 ps=41 $ matched to xload1
+
+* second stage, 20 uA
+xsrc1 gaten pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17 $ pbias unit, 10 uA
+xsrc2 gaten pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17 $ pbias unit, 10 uA
+xgain gatep stage vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=20 as=20 pd=81 ps=81 $ twice xload2 at twice its current, no systematic offset
+
+* class-AB bias, replicas of the followers
+xrepn gaten gaten mid mid sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 nf=1 ad=30 as=30 pd=121 ps=121 $ equal to xfoln, so Iq equals the 20 uA stage current
+xrepp gatep gatep mid mid sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=1 ad=80 as=80 pd=321 ps=321 $ equal to xfolp
+
+* output followers
+xfoln sup_hi gaten out out sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 nf=1 ad=30 as=30 pd=121 ps=121 $ 0.25 V overdrive at 120 uA; body on source, in deep n-well
+xfolp sup_lo gatep out out sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=1 ad=80 as=80 pd=321 ps=321 $ 0.25 V overdrive at 120 uA; body on source
+
+* compensation
+xrz stage zc vss sky130_fd_pr__res_high_po w=1 l=10 $ about 1/gm of xgain, moves the zero left
+xcc zc out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 15 MHz unity gain with the input pair
+
+* wire loads, estimated
+cw_tail  tail  vss 5f
+cw_d1    d1    vss 5f
+cw_stage stage vss 5f
+cw_gaten gaten vss 5f
+cw_gatep gatep vss 5f
+cw_mid   mid   vss 2f
+cw_zc    zc    vss 2f
+.ends orpin_opamp

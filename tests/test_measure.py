@@ -1,0 +1,128 @@
+# ============================================================================
+# test_measure.py  Known answers and refused inputs of orpin.measure
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TIGHT = 1e-6
+
+
+def measure(*arguments):
+    result = subprocess.run([sys.executable, "-m", "orpin.measure", *arguments],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout, result.stderr
+
+
+def figures(command, case):
+    code, stdout, stderr = measure(command, str(CASES / case))
+    assert code == 0, stderr
+    assert stderr == ""
+    values = {}
+    for line in stdout.splitlines():
+        name, equals, number = line.split()
+        assert equals == "="
+        values[name] = float(number)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Transfer
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, gain_error", [
+    ("transfer_ideal.txt",        0.0),
+    ("transfer_gain_102.txt",     2.0),
+    ("transfer_gain_2.txt",     100.0),
+    ("transfer_swapped.txt",    200.0),
+    ("transfer_sides_plus.txt",   2.5),
+    ("transfer_sides_minus.txt",  2.5),
+    ("transfer_sweeps_ab.txt",    3.0),
+    ("transfer_sweeps_ba.txt",    3.0),
+    ("transfer_offgrid.txt",      2.0),
+])
+def test_gain_error(case, gain_error):
+    values = figures("transfer", case)
+    assert list(values) == ["gain_error_pct", "inl_ua"]
+    assert values["gain_error_pct"] == pytest.approx(gain_error, abs=TIGHT)
+
+
+@pytest.mark.parametrize("case", [
+    "transfer_ideal.txt",
+    "transfer_gain_102.txt",
+    "transfer_gain_2.txt",
+    "transfer_swapped.txt",
+    "transfer_sweeps_ab.txt",
+    "transfer_offgrid.txt",
+])
+def test_straight_line_has_no_inl(case):
+    assert figures("transfer", case)["inl_ua"] == pytest.approx(0.0, abs=TIGHT)
+
+
+# A bow of peak b over the chord: (Ix/100u)^2 averages 0.35 over the 41
+# points within +-100 uA, so the fitted line lies 0.65 b from the ends.
+@pytest.mark.parametrize("case", ["transfer_bow_ab.txt", "transfer_bow_ba.txt"])
+def test_bow_gives_worst_inl(case):
+    values = figures("transfer", case)
+    assert values["inl_ua"] == pytest.approx(0.65 * 2.0, abs=TIGHT)
+    assert values["gain_error_pct"] == pytest.approx(2.0, abs=TIGHT)
+
+
+# ----------------------------------------------------------------------------
+# Settled values
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["settled_basic.txt", "settled_reversed.txt"])
+def test_settled(case):
+    values = figures("settled", case)
+    assert list(values) == ["offset_precal_ua", "offset_ua", "convey_error_ua"]
+    assert values["offset_precal_ua"] == pytest.approx(2.3,  abs=TIGHT)
+    assert values["offset_ua"]        == pytest.approx(0.34, abs=TIGHT)
+    assert values["convey_error_ua"]  == pytest.approx(0.9,  abs=TIGHT)
+
+
+# ----------------------------------------------------------------------------
+# Refused inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("command, case, message", [
+    ("transfer", "no_such_file.txt",       "cannot read"),
+    ("transfer", "transfer_empty.txt",     "empty"),
+    ("transfer", "transfer_blank.txt",     "empty"),
+    ("transfer", "transfer_garbled.txt",   "line 21: '-2.000000000000e-0S' is not a number"),
+    ("transfer", "transfer_header.txt",    "line 1: 'i(vx)' is not a number"),
+    ("transfer", "transfer_nan.txt",       "line 31: 'nan' is not finite"),
+    ("transfer", "transfer_inf.txt",       "line 11: '-inf' is not finite"),
+    ("transfer", "transfer_odd.txt",       "3 columns"),
+    ("transfer", "transfer_ragged.txt",    "line 26: 2 columns"),
+    ("transfer", "transfer_narrow.txt",    "short of +-100 uA"),
+    ("transfer", "transfer_one_side.txt",  "short of +-100 uA"),
+    ("transfer", "transfer_unequal.txt",   "sweep 2 is not on the Ix grid"),
+    ("transfer", "transfer_unsorted.txt",  "does not increase"),
+    ("settled",  "no_such_file.txt",       "cannot read"),
+    ("settled",  "settled_empty.txt",      "empty"),
+    ("settled",  "settled_garbled.txt",    "line 4: '0.2u' is not a number"),
+    ("settled",  "settled_nan.txt",        "line 7: 'NaN' is not finite"),
+    ("settled",  "settled_unknown.txt",    "unknown label 'offst'"),
+    ("settled",  "settled_missing.txt",    "no step lines"),
+    ("settled",  "settled_fields.txt",     "line 2: 2 fields"),
+])
+def test_refused(command, case, message):
+    code, stdout, stderr = measure(command, str(CASES / case))
+    assert code != 0
+    assert stdout == ""
+    assert len(stderr.splitlines()) == 1
+    assert message in stderr
+
+
+@pytest.mark.parametrize("arguments", [[], ["transfer"], ["spectrum", "x.txt"]])
+def test_usage_refused(arguments):
+    code, stdout, stderr = measure(*arguments)
+    assert code != 0
+    assert stdout == ""
+    assert len(stderr.splitlines()) == 1
