@@ -43,12 +43,13 @@ xloadgood good 0 0 vddl vddl good_in sky130_fd_sc_hd__buf_1
 
 .control
 op
-let logic_high = v(vddl)
+set logic_high = "$&v(vddl)"
 foreach code 32 63
   if $code = 63
-    alter vlow dc=$&logic_high
+    alter vlow dc=$logic_high
   end
   noise v(z,zref) isense dec 20 1k 1meg
+  setplot previous
 
   * Z noise current is the load voltage noise times the load admittance
   let admittance = sqrt(1 / 4e6 + (2 * pi * frequency * 1p)^2)

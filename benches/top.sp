@@ -22,13 +22,13 @@ vdd  vdd  0 pwl(0 0 3u 0 13u {vdd})
 * Y, sense-FET and Z load
 * ----------------------------------------------------------------------------
 
-vy      yset  0 pwl(0 2.1 75u 2.1 75.001u 1.8 80u 1.8 80.001u 2.4 85u 2.4 85.001u 2.1)
+vy      yset  0 pwl(0 2.1 108u 2.1 108.001u 1.8 112u 1.8 112.001u 2.4 116u 2.4 116.001u 2.1)
 ry      yset  y 1k
-vswitch yhold 0 pwl(0 2.1 75u 2.1 75.001u 1.8 80u 1.8 80.001u 2.4 85u 2.4 85.001u 2.1)
+vswitch yhold 0 pwl(0 2.1 108u 2.1 108.001u 1.8 112u 1.8 112.001u 2.4 116u 2.4 116.001u 2.1)
 rsense  x yhold 20k
 vsense  x xsense 0
-isense  xsense yhold pwl(0 {ical} 86u {ical} 86.001u -100u 90u -100u 90.001u -50u 94u -50u
-+                   94.001u 0 98u 0 98.001u 50u 102u 50u 102.001u 100u)
+isense  xsense yhold pwl(0 {ical} 116u {ical} 116.001u -100u 120u -100u 120.001u -50u 124u -50u
++                   124.001u 0 128u 0 128.001u 50u 132u 50u 132.001u 100u)
 cx      x 0 1p
 
 vzmeas z zload 0
@@ -65,63 +65,71 @@ xloadgood good_a 0 0 vddl vddl good_in sky130_fd_sc_hd__buf_1
 xdut y x z vdd vddl 0 code5_a code4_a code3_a code2_a code1_a code0_a cal_a rst_cap_a
 +    cmp_clk_a cmp_a good_a orpin
 
-.tran 10n 106u 0 10n
+.tran 10n 136u 0 10n
 
 .control
-save i(vzmeas) i(vsense) i(vdd) i(vddl) good_a done_a code5_a code4_a code3_a code2_a code1_a code0_a
+save i(vzmeas) i(vsense) i(vdd) i(vddl) good_a cal_a done_a code5_a code4_a code3_a code2_a code1_a code0_a
 run
 
 * ngspice computes on after a failed measure, so every figure below rests on
-* these two, and none is printed unless the search ended before the windows.
-meas tran good_s when v(good_a)=0.9 rise=1
+* these, and none is printed unless the search ended before the windows.
+* good follows VDDL up while VDDL is under a threshold, so it is timed only
+* after VDDL has settled.
+meas tran good_s when v(good_a)=0.9 rise=1 td=2u
+meas tran cal_s  when v(cal_a)=0.9 rise=1
 meas tran done_s when v(done_a)=0.9 rise=1
-let precal_from = good_s - 4u
+let precal_from = cal_s - 4u
+let precal_to = cal_s - 0.5u
 
-if done_s < 70u
+if done_s < 104u
   let search_us = (done_s - good_s) * 1e6
   print search_us
 
   * settled currents, Ix as the Norton source's own
-  meas tran iz_precal avg i(vzmeas) from=$&precal_from to=$&good_s
-  meas tran ix_precal avg i(vsense) from=$&precal_from to=$&good_s
-  meas tran iz_y21  avg i(vzmeas) from=72u  to=74u
-  meas tran ix_y21  avg i(vsense) from=72u  to=74u
-  meas tran iz_y18  avg i(vzmeas) from=78u  to=80u
-  meas tran ix_y18  avg i(vsense) from=78u  to=80u
-  meas tran iz_y24  avg i(vzmeas) from=83u  to=85u
-  meas tran ix_y24  avg i(vsense) from=83u  to=85u
-  meas tran iz_m100 avg i(vzmeas) from=88u  to=90u
-  meas tran ix_m100 avg i(vsense) from=88u  to=90u
-  meas tran iz_m50  avg i(vzmeas) from=92u  to=94u
-  meas tran ix_m50  avg i(vsense) from=92u  to=94u
-  meas tran iz_zero avg i(vzmeas) from=96u  to=98u
-  meas tran ix_zero avg i(vsense) from=96u  to=98u
-  meas tran iz_p50  avg i(vzmeas) from=100u to=102u
-  meas tran ix_p50  avg i(vsense) from=100u to=102u
-  meas tran iz_p100 avg i(vzmeas) from=104u to=106u
-  meas tran ix_p100 avg i(vsense) from=104u to=106u
+  meas tran iz_precal avg i(vzmeas) from=$&precal_from to=$&precal_to
+  meas tran ix_precal avg i(vsense) from=$&precal_from to=$&precal_to
+  meas tran iz_y21  avg i(vzmeas) from=106u to=108u
+  meas tran ix_y21  avg i(vsense) from=106u to=108u
+  meas tran iz_y18  avg i(vzmeas) from=110u to=112u
+  meas tran ix_y18  avg i(vsense) from=110u to=112u
+  meas tran iz_y24  avg i(vzmeas) from=114u to=116u
+  meas tran ix_y24  avg i(vsense) from=114u to=116u
+  meas tran iz_m100 avg i(vzmeas) from=118u to=120u
+  meas tran ix_m100 avg i(vsense) from=118u to=120u
+  meas tran iz_m50  avg i(vzmeas) from=122u to=124u
+  meas tran ix_m50  avg i(vsense) from=122u to=124u
+  meas tran iz_zero avg i(vzmeas) from=126u to=128u
+  meas tran ix_zero avg i(vsense) from=126u to=128u
+  meas tran iz_p50  avg i(vzmeas) from=130u to=132u
+  meas tran ix_p50  avg i(vsense) from=130u to=132u
+  meas tran iz_p100 avg i(vzmeas) from=134u to=136u
+  meas tran ix_p100 avg i(vsense) from=134u to=136u
 
   * idle supply current, both rails
-  meas tran idd_idle  avg i(vdd)  from=96u to=98u
-  meas tran iddl_idle avg i(vddl) from=96u to=98u
+  meas tran idd_idle  avg i(vdd)  from=126u to=128u
+  meas tran iddl_idle avg i(vddl) from=126u to=128u
   let supply_ua = -(idd_idle + iddl_idle) * 1e6
   print supply_ua
 
   * trim code found
-  meas tran bit5 find v(code5_a) at=74u
-  meas tran bit4 find v(code4_a) at=74u
-  meas tran bit3 find v(code3_a) at=74u
-  meas tran bit2 find v(code2_a) at=74u
-  meas tran bit1 find v(code1_a) at=74u
-  meas tran bit0 find v(code0_a) at=74u
-  let trim_code = 32 * (bit5 > 0.9) + 16 * (bit4 > 0.9) + 8 * (bit3 > 0.9) + 4 * (bit2 > 0.9) + 2 * (bit1 > 0.9) + (bit0 > 0.9)
+  meas tran bit5 find v(code5_a) at=108u
+  meas tran bit4 find v(code4_a) at=108u
+  meas tran bit3 find v(code3_a) at=108u
+  meas tran bit2 find v(code2_a) at=108u
+  meas tran bit1 find v(code1_a) at=108u
+  meas tran bit0 find v(code0_a) at=108u
+  let trim_code = 32 * (bit5 gt 0.9) + 16 * (bit4 gt 0.9) + 8 * (bit3 gt 0.9) + 4 * (bit2 gt 0.9) + 2 * (bit1 gt 0.9) + (bit0 gt 0.9)
   print trim_code
 
-  * table for orpin.measure
+  * table for orpin.measure; the offset is taken against the source current
+  * that the search saw, which the trim removes with the conveyor's own
   echo "precal $&ix_precal $&iz_precal" > settled.txt
-  echo "offset $&ix_y21 $&iz_y21" >> settled.txt
-  echo "offset $&ix_y18 $&iz_y18" >> settled.txt
-  echo "offset $&ix_y24 $&iz_y24" >> settled.txt
+  let ix_trim_y21 = ix_y21 - ix_precal
+  let ix_trim_y18 = ix_y18 - ix_precal
+  let ix_trim_y24 = ix_y24 - ix_precal
+  echo "offset $&ix_trim_y21 $&iz_y21" >> settled.txt
+  echo "offset $&ix_trim_y18 $&iz_y18" >> settled.txt
+  echo "offset $&ix_trim_y24 $&iz_y24" >> settled.txt
   echo "step $&ix_m100 $&iz_m100" >> settled.txt
   echo "step $&ix_m50 $&iz_m50" >> settled.txt
   echo "step $&ix_zero $&iz_zero" >> settled.txt

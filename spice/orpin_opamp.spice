@@ -30,7 +30,7 @@ xfolp sup_lo gatep out out sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=1 ad=80 as=
 
 * compensation
 xrz stage zc vss sky130_fd_pr__res_high_po w=1 l=10 $ about 1/gm of xgain, moves the zero left
-xcc zc out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 15 MHz unity gain with the input pair
+xcc zc gatep sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 10 MHz unity gain with the input pair
 
 * wire loads, estimated
 cw_tail  tail  vss 5f

@@ -1,0 +1,97 @@
+* orpin_dac steps and output resistance, fed by orpin_bias
+* ============================================================================
+* dac.sp  DAC steps, span, carry and ZI shift
+* ============================================================================
+.csparam vdd_corner  = {vdd}
+.csparam vddl_corner = {vddl}
+
+* supplies
+vsupply vdd  0 {vdd}
+vlogic  vddl 0 {vddl}
+
+* blocks
+xbias   vdd vddl 0 nbias pbias ncas pcas ndac pdac good orpin_bias
+xdac    zi d5 d4 d3 d2 d1 d0 calh calhb vdd vddl 0 ndac pdac pcas orpin_dac
+
+* ZI held at the calibration level
+vzi     zi 0 1.0
+
+* code bits through 1 kOhm
+vbit5   bit5 0 0
+vbit4   bit4 0 0
+vbit3   bit3 0 0
+vbit2   bit2 0 0
+vbit1   bit1 0 0
+vbit0   bit0 0 0
+rbit5   bit5 d5 1k
+rbit4   bit4 d4 1k
+rbit3   bit3 d3 1k
+rbit2   bit2 d2 1k
+rbit1   bit1 d1 1k
+rbit0   bit0 d0 1k
+
+* run mode
+vcalh   calh  0 0
+vcalhb  calhb 0 {vdd}
+
+.control
+let high = vddl_corner
+let rail = vdd_corner
+
+* code 0
+op
+set code0 = "$&i(vzi)"
+
+* code 63
+alter vbit5 dc = $&high
+alter vbit4 dc = $&high
+alter vbit3 dc = $&high
+alter vbit2 dc = $&high
+alter vbit1 dc = $&high
+alter vbit0 dc = $&high
+op
+set code63 = "$&i(vzi)"
+
+* code 31
+alter vbit5 dc = 0
+op
+set code31 = "$&i(vzi)"
+
+* code 32
+alter vbit5 dc = $&high
+alter vbit4 dc = 0
+alter vbit3 dc = 0
+alter vbit2 dc = 0
+alter vbit1 dc = 0
+alter vbit0 dc = 0
+op
+set code32 = "$&i(vzi)"
+
+* code 32 with the half unit on
+alter vcalh  dc = $&rail
+alter vcalhb dc = 0
+op
+set code32half = "$&i(vzi)"
+
+* code 32 at the run-mode ZI level
+alter vcalh  dc = 0
+alter vcalhb dc = $&rail
+alter vzi    dc = 2.5
+op
+set code32run = "$&i(vzi)"
+
+* figures in uA, as delivered into ZI
+let lsb_ua         = ($code0 - $code63) / 63 * 1e6
+let upper          = ($code0 - $code32) * 1e6
+let lower          = ($code32 - $code63) * 1e6
+let span_ua        = (upper + lower - abs(upper - lower)) / 2
+let carry_error_ua = ($code31 - $code32) * 1e6 - lsb_ua
+let zi_shift_ua    = abs($code32run - $code32) * 1e6
+let half_ua        = ($code32half - $code32) * 1e6
+echo "lsb_ua = $&lsb_ua"
+echo "span_ua = $&span_ua"
+echo "carry_error_ua = $&carry_error_ua"
+echo "zi_shift_ua = $&zi_shift_ua"
+echo "half_ua = $&half_ua"
+.endc
+.end

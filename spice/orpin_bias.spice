@@ -1,0 +1,200 @@
+* ============================================================================
+* orpin_bias.spice  Beta-multiplier bias, DAC reference and power good
+* ============================================================================
+.subckt orpin_bias vdd vddl vss nbias pbias ncas pcas ndac pdac good
+
+* ----------------------------------------------------------------------------
+* Beta multiplier
+* ----------------------------------------------------------------------------
+
+* references
+xnbias   nbias   nbias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ nbias reference, 10 uA; consumers copy w=4 l=2
+xpbias   pbias   pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ pbias reference, 10 uA; consumers copy w=8 l=2
+
+* sixteen-times side
+xbeta1   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=8 as=8 pd=33 ps=33                $ four times xnbias, one of four
+xbeta2   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=8 as=8 pd=33 ps=33                $ four times xnbias, one of four
+xbeta3   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=8 as=8 pd=33 ps=33                $ four times xnbias, one of four
+xbeta4   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=8 as=8 pd=33 ps=33                $ four times xnbias, one of four
+xbetac   drop    ncasin  beta    vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=8 as=8 pd=33 ps=33                $ cascode, fixes the drain of xbeta as vdd moves
+xdrop    drop    drop    pbias   pbias sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ diode in its own well, takes a vsg off xbetac
+xrbeta   source  vss     vss           sky130_fd_pr__res_high_po    w=1 l=58                                           $ 19 kOhm, 9.7 uA at tt
+
+* mirror into nbias
+xmirror  mirror  pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ matches xpbias
+xmirrorc dropn   pcasin  mirror  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ cascode, fixes the drain of xmirror as vdd moves
+xdropn   dropn   dropn   nbias   vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode, takes a vgs off xmirrorc
+
+* Impact ionization in the ss models adds several percent of drain current
+* to a PMOS with more than 2 V across it, and the loop multiplies that error.
+* The diodes xdrop and xdropn keep both cascodes below 2.5 V at 5.5 V.
+
+* cascode gates of the loop, 1.2 uA each
+xncasinf ncasin  pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 nf=1 ad=4 as=4 pd=17 ps=17                $ one eighth of xpbias; long, for low output conductance
+xncasin  ncasin  ncasin  vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=12 nf=1 ad=0.25 as=0.25 pd=2 ps=2          $ high overdrive, xbeta keeps 0.2 V of margin at ss_cold
+xpcasinf pcasin  nbias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=2 as=2 pd=9 ps=9                  $ one eighth of xnbias; long, for low output conductance
+xpcasin  pcasin  pcasin  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=12 nf=1 ad=0.25 as=0.25 pd=2 ps=2          $ high overdrive, xmirror keeps 0.25 V of margin at ss_cold
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+
+* kick stays high while nbias carries less than about 1 uA, and xkick then
+* feeds the current of xpbias into xnbias. It holds at any ramp rate.
+xstartp1 kick1   vss     vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, four in series, under 2 uA
+xstartp2 kick2   vss     kick1   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, four in series, under 2 uA
+xstartp3 kick3   vss     kick2   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, four in series, under 2 uA
+xstartp4 kick    vss     kick3   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, four in series, under 2 uA
+xstartn  kick    nbias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ nbias copy, outruns the pull-up once the loop runs
+xkick    pbias   kick    nbias   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ feeds xpbias into xnbias while the loop is dead
+
+* ----------------------------------------------------------------------------
+* Cascode gates
+* ----------------------------------------------------------------------------
+
+xncasf   ncas    pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ pbias unit, 10 uA
+xncas    ncas    ncas    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5 nf=1 ad=1 as=1 pd=5 ps=5                   $ ncas reference, vtn + 0.7 V at 10 uA; to be retuned
+xpcasf   pcas    nbias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ nbias unit, 10 uA
+xpcas    pcas    pcas    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ pcas reference, |vtp| + 0.7 V at 10 uA; to be retuned
+
+* ----------------------------------------------------------------------------
+* DAC reference
+* ----------------------------------------------------------------------------
+
+* The unit current is vgs over a resistor. A short, narrow device at 5 uA
+* has a vgs whose temperature drift cancels that of the resistor, and whose
+* process shift offsets part of the resistor spread. A sum with the
+* beta-multiplier current gave a wider spread over the corners.
+xvgsf    vgsgate pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=4 as=4 pd=17 ps=17                 $ half of xpbias, 5 uA into xvgs
+xvgs     vgsgate vgstop  vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ short and narrow, see above
+xvgsfol  vgsdrn  vgsgate vgstop  vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=2 as=2 pd=9 ps=9                   $ follower, puts the vgs of xvgs on xrvgs
+xrvgs    vgstop  vss     vss           sky130_fd_pr__res_high_po    w=0.5 l=474                                        $ 320 kOhm, 3 uA at tt
+xvgsload vgsdrn  vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ turns the 3 uA around
+xvgsout  vgsoutc vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ matches xvgsload
+xvgsoutc dropd   pcasin  vgsoutc vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ cascode
+xdropd   dropd   dropd   ndac    vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode, takes a vgs off xvgsoutc
+
+* ndac, twelve DAC units at 3 uA
+xndac1a  ndacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac1b  ndac    ndac    ndacm1  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac2a  ndacm2  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac2b  ndac    ndac    ndacm2  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac3a  ndacm3  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac3b  ndac    ndac    ndacm3  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac4a  ndacm4  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac4b  ndac    ndac    ndacm4  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac5a  ndacm5  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac5b  ndac    ndac    ndacm5  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac6a  ndacm6  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac6b  ndac    ndac    ndacm6  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac7a  ndacm7  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac7b  ndac    ndac    ndacm7  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac8a  ndacm8  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac8b  ndac    ndac    ndacm8  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac9a  ndacm9  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac9b  ndac    ndac    ndacm9  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac10a ndacm10 ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac10b ndac    ndac    ndacm10 vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac11a ndacm11 ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac11b ndac    ndac    ndacm11 vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xndac12a ndacm12 ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xndac12b ndac    ndac    ndacm12 vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+
+* pdac, four DAC units each way at 1 uA
+xpdacn1a pdacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xpdacn1b pdac    ndac    pdacm1  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn2a pdacm2  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xpdacn2b pdac    ndac    pdacm2  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn3a pdacm3  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xpdacn3b pdac    ndac    pdacm3  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn4a pdacm4  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
+xpdacn4b pdac    ndac    pdacm4  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdac1   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
+xpdac2   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
+xpdac3   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
+xpdac4   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
+
+* ----------------------------------------------------------------------------
+* Power good
+* ----------------------------------------------------------------------------
+
+* vdd threshold, 3.8 V at tt, 3.5 V to 4.2 V over the corners
+xrsense  vdd     sense   vss           sky130_fd_pr__res_high_po    w=0.5 l=2130                                       $ 1.4 MOhm, 2 uA at the threshold
+xsense   sense   sense   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode
+xsensec  low     sense   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=1 as=1 pd=5 ps=5                   $ half of xsense, against 1 uA
+xsource1 low     pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four make 1 uA
+xsource2 low     pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four make 1 uA
+xsource3 low     pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four make 1 uA
+xsource4 low     pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four make 1 uA
+xlowinvn lowb    low     vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
+xlowinvp lowb    low     vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
+xclearn  clear   lowb    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ buffer
+xclearp  clear   lowb    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ buffer
+
+* delay, a quarter unit into 2.9 pF
+xtimer1  timer1  pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
+xtimer2  timer2  pdac    timer1  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
+xtimer3  timer3  pdac    timer2  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
+xtimer4  timer   pdac    timer3  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
+xctimer  timer   vss                   sky130_fd_pr__cap_mim_m3_1   w=38 l=38                                          $ 2.9 pF, about 40 us at tt
+xreset   timer   clear   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ clears the delay while vdd is low
+xdead    timer   kick    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ clears the delay while the loop is dead, against leakage at hot
+
+* threshold near vtn, latched
+xlatch   timer   late    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ lifts timer to vdd once late falls, ends the crossover current
+xinv1p   late    timer   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ weak against xinv1n
+xinv1n   late    timer   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9                 $ strong, so the threshold is near vtn
+xinv2n   ready   late    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ minimum
+xinv2p   ready   late    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5                 $ twice xinv2n
+
+* down to vddl
+xdown    goodb   ready   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ long, so a half-powered ready cannot beat xhold
+xhold    goodb   vss     vddl    vddl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, good stays low while vdd is absent
+xoutn    good    goodb   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum
+xoutp    good    goodb   vddl    vddl  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 nf=1 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ twice xoutn
+
+* wire loads, estimated
+cw_mirror  mirror  vss 2f
+cw_dropn   dropn   vss 2f
+cw_beta    beta    vss 2f
+cw_source  source  vss 2f
+cw_drop    drop    vss 2f
+cw_ncasin  ncasin  vss 5f
+cw_pcasin  pcasin  vss 5f
+cw_kick1   kick1   vss 2f
+cw_kick2   kick2   vss 2f
+cw_kick3   kick3   vss 2f
+cw_kick    kick    vss 5f
+cw_vgsgate vgsgate vss 2f
+cw_vgstop  vgstop  vss 2f
+cw_vgsdrn  vgsdrn  vss 2f
+cw_vgsoutc vgsoutc vss 2f
+cw_dropd   dropd   vss 2f
+cw_ndacm1  ndacm1  vss 2f
+cw_ndacm2  ndacm2  vss 2f
+cw_ndacm3  ndacm3  vss 2f
+cw_ndacm4  ndacm4  vss 2f
+cw_ndacm5  ndacm5  vss 2f
+cw_ndacm6  ndacm6  vss 2f
+cw_ndacm7  ndacm7  vss 2f
+cw_ndacm8  ndacm8  vss 2f
+cw_ndacm9  ndacm9  vss 2f
+cw_ndacm10 ndacm10 vss 2f
+cw_ndacm11 ndacm11 vss 2f
+cw_ndacm12 ndacm12 vss 2f
+cw_pdacm1  pdacm1  vss 2f
+cw_pdacm2  pdacm2  vss 2f
+cw_pdacm3  pdacm3  vss 2f
+cw_pdacm4  pdacm4  vss 2f
+cw_sense   sense   vss 2f
+cw_low     low     vss 2f
+cw_lowb    lowb    vss 2f
+cw_clear   clear   vss 5f
+cw_timer1  timer1  vss 2f
+cw_timer2  timer2  vss 2f
+cw_timer3  timer3  vss 2f
+cw_timer   timer   vss 5f
+cw_late    late    vss 2f
+cw_ready   ready   vss 2f
+cw_goodb   goodb   vss 5f
+.ends orpin_bias
