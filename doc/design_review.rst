@@ -6,8 +6,8 @@ orpin design review
 ========
 
 The plan was reviewed before any design work by reviewers who were given only
-the requirements and the plan. Each finding below came with a failing case
-worked by hand. The plan was fixed for every finding, and no limit of the
+the requirements and the plan. Each finding below came with a worked failing
+case. The plan was fixed for every finding, and no limit of the
 specification was eased. A second reading of the plan later added two cases
 (S1 and S2).
 
@@ -47,8 +47,10 @@ The table gives each finding with the run that covers it. A run named as
        to 1.9 times, the LSB reaches 0.4 uA and LSB/2 takes 0.2 uA of the
        0.5 uA offset.
      - high
-     - A DAC reference that sums the beta-multiplier current with a VGS/R
-       current, within 15% of 0.25 uA at every corner.
+     - A temperature-compensated DAC reference, within 15% of 0.25 uA at
+       every corner. The plan summed the beta-multiplier current with a VGS/R
+       current. The built reference is the VGS/R current alone, which spread
+       less over the corners.
      - dac bench, rows dac_lsb and dac_span at every corner.
    * - R4
      - An uncascoded 8 uA PMOS source loses about 0.24 uA when ZI moves from

@@ -37,7 +37,56 @@ The blocks and the signals between them are shown below.
    cal, rst_cap --[level_shifter x2]--> 5 V drive of the three gates and the DAC's half unit
 ```
 
-RESULTS
+## 2 Results
+
+The table gives every row of the specification and every row of the project's
+own with its worst figure. All figures come from the schematic netlists, with
+no layout extracted, and all were made by one `signoff run signoff/orpin.toml`
+on 2026-12-24 over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Mismatch rows use eight fixed-seed samples at tt. The last line of that run
+was SIGNOFF OPEN, because the model, the logic bench and the flow of the
+search logic are not built yet. Those rows are listed in signoff/pending.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| current_gain | at most 3 % | 0.054 % | ff_cold | dc |
+| nonlinearity | at most 2 uA | 0.016 uA | ff_hot | dc |
+| offset | at most 0.5 uA | 0.108 uA | ff_hot | top |
+| offset_mismatch | at most 0.5 uA | 0.114 uA | tt, sample 5 of 8 | top |
+| offset_before_calibration (stretch) | printed | 0.058 to 0.194 uA | over the corners | top |
+| bandwidth | at least 5 MHz | 31.7 MHz | ss_hot | ac |
+| input_resistance | at most 50 ohm | 27.1 ohm | ss_cold | ac |
+| output_noise | at most 20 nA | 8.68 nA | ff_hot | noise |
+| supply_current | at most 500 uA | 194.1 uA | tt | top |
+| function_typical | at most 6 uA | 0.055 uA | tt | top |
+| function | at most 6 uA | 0.146 uA | ff_hot | top |
+| stability | at least 45 deg | 70.2 deg | ff_hot | loop |
+| startup | at most 10 us | 3.31 us | ss_hot | startup |
+| model_agreement | at most 0.6 uA | not built | | model |
+| calibration_yield (stretch) | at least 99 % | not built | | model |
+| dynamic_range (stretch) | at least 74 dB | not built | | model |
+| logic_bench, logic_reset | 0 | not built | | logic |
+| setup_slack, hold_slack, route_violations | 0 | not built | | flow |
+| dac_lsb | 0.2125 to 0.2875 uA | 0.230 to 0.279 uA | ss_hot, ff_cold | dac |
+| dac_span | at least 6.8 uA | 7.12 uA | ss_hot | dac |
+| dac_carry | within 0.06 uA | 0.0004 uA | ss_cold | dac |
+| dac_carry_mismatch | within 0.06 uA at 3 sigma | -0.028 uA | tt, 8 samples | dac |
+| dac_zi_shift | at most 0.03 uA | 0.0094 uA | ff_cold | dac |
+| comparator_decision | at most 330 ns | 3.67 ns | ss_hot | comparator |
+| vref_source | at most 15 kOhm | 14.3 kOhm | ss_hot | comparator |
+| bias_current | 5 to 20 uA | 5.83 to 17.87 uA | ss_cold, ff_hot | startup |
+| tgate_load | at most 1000 ohm | 870 ohm | ss_hot | tgate |
+| tgate_cap | at most 5000 ohm | 814 ohm | ss_hot | tgate |
+| offset_large | at most 0.5 uA | 0.090 uA | tt, 3.65 uA during calibration | top |
+
+One top run at tt, pinned to one core, took 50 s of wall-clock time
+(`taskset -c 3 ngspice -b` on the deck that `make top` wrote, 2026-12-24).
+The search takes 27.8 us from good to done at tt.
+
+Two parts differ from the plan. The DAC reference is a VGS/R current alone,
+because its sum with the beta-multiplier current spread more widely over the
+corners. VREF carries a 4 pF MIM capacitor, equal to CAP, so that the
+comparator's kickback lands alike on both inputs.
 
 ## 3 Running it
 
@@ -63,7 +112,7 @@ The sources are laid out as the next table shows.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block; orpin_analog and orpin wire them |
+| spice/ | one subcircuit per block; orpin_analog and orpin wire them |
 | benches/ | ngspice decks named after the figures that they print |
 | rtl/ | orpin_sar and its d_cosim wrapper |
 | orpin/ | measurement code used by the benches (gain error, nonlinearity, offset) |

@@ -1,0 +1,114 @@
+# orpin design failures
+
+Each failure below was found in a simulation of the first-cut circuit, at
+schematic level. Its cause and fix are given in the order in which it was met.
+The bench and corner that showed it are named. A limit missed after a fix
+would be listed here with each attempt and its figure. None is missed at the
+time of writing, as the results table in the README shows.
+
+## 1 Conveyor core
+
+### 1.1 Op-amp limit cycle with the followers inside the Miller loop
+
+The top bench at tt showed a 56 MHz oscillation of about 0.8 V peak to peak
+at X, both while VDD ramped and after calibration. The Miller capacitor ran
+from the output behind the two followers back to the second stage's input,
+so the followers and their mirror loads sat inside the Miller loop and added
+phase that the loop bench did not see. The loop bench opens the loop at XFB,
+outside that inner loop, and gave a healthy margin.
+
+The capacitor was moved to the second stage's own output (gatep, the gate of
+the followers), so the inner loop holds only the second stage. Phase margin
+is now 70.2 to 77.5 degrees over the corners (loop bench), and the top bench
+no longer oscillates. The input resistance rose from about 0.2 ohm to at most
+27 ohm (ac bench, ss_cold), within its limit.
+
+### 1.2 Gmin stepping at every DC point
+
+The class-AB follower pair closes a local loop, and the operating point of
+the dc bench converges only through gmin stepping at each point of the sweep.
+This is a convergence cost, not a design fault. The dc bench takes about
+two minutes a corner and is left so.
+
+## 2 Trim path
+
+### 2.1 Comparator kickback on VREF
+
+The comparator bench showed wrong decisions with 5 mV of input. At each clock
+edge the StrongARM's input pair kicks charge into both of its gates. CAP's
+4 pF took a small step while the divider's node, with only its wire load,
+took a large one, so the kick appeared as an input. A 4 pF MIM capacitor on
+VREF, equal to CAP, makes the two kicks alike, so they cancel. It is not a
+block of the plan, and the datasheet will name it.
+
+### 2.2 Hysteresis from the SR latch's load
+
+The gates of the SR latch hung directly on the StrongARM's latch nodes and
+loaded them according to the latch's own state, which gave several mV of
+hysteresis. Each latch node now drives an equal inverter, and the inverters
+drive a NOR latch.
+
+### 2.3 Comparator mismatch
+
+A first mismatch estimate of the comparator gave 17 mV at 1 sigma, set by
+the minimum-size latch and precharge devices. They were made 1 um long and
+4 um wide, and the block's own mismatch runs at tt then gave about 2.7 mV at
+1 sigma. Those runs are not part of CI. The comparator's offset enters the
+offset rows through the top bench's mismatch samples.
+
+### 2.4 On resistance of tg_load
+
+The tgate bench gave 1037 ohm for tg_load at ss_hot, above the 1 kOhm of the
+plan. The gate's PMOS was widened to 12 um, and the figure is now 343 to
+870 ohm over the corners (tgate bench, signoff run of 2026-12-24).
+
+## 3 Bias and power good
+
+### 3.1 Supply sensitivity of the beta multiplier
+
+The beta multiplier's current moved with VDD through the output conductance
+of its two mirrors. A cascode was added to each (xbetac, xmirrorc).
+
+### 3.2 Impact ionisation in the cascodes at ss
+
+With cascodes in place, the PMOS cascode saw most of VDD across it. The ss
+models add several percent of drain current to a PMOS with more than 2 V
+across it, and the loop multiplies that error. A diode in series with each
+cascode (xdrop, xdropn) now keeps both below 2.5 V at 5.5 V.
+
+### 3.3 Spread of the bias current
+
+The settled bias current spread too widely over the corners for the DAC
+reference and the comparator's budget. The beta multiplier's ratio was raised
+to 16 to 1. The settled current is now 5.83 to 17.87 uA over the corners
+(startup bench, row bias_current).
+
+### 3.4 Start-up pull-up too strong at -40 C
+
+The start-up pull-up still fed current into the loop at cold corners after it
+had started, so the current settled high. It is now four long devices in
+series, which the loop's own nbias copy outruns once it carries current.
+
+### 3.5 good rising with the loop dead
+
+At hot corners the delay capacitor of the good timer charged through leakage
+while the loop was still dead, so good could rise with no bias current. The
+delay is now also cleared while the start-up node shows the loop dead (xdead).
+
+### 3.6 good glitching
+
+The delay node rose slowly through the threshold of its inverter, and good
+glitched there on the slow ramp. A feedback device (xlatch) now lifts the
+delay node to VDD once the inverter has switched, so good rises once. It
+rises 14 to 65 us after VDD passes the detector's threshold (startup bench).
+
+## 4 Benches
+
+The following were faults of the benches, not of the design, and are kept
+here because each one hid or faked a result for a while.
+
+| Bench | Fault | Fix |
+|---|---|---|
+| top | a `>` in a `let` line was read as an output redirect | compare with `gt` |
+| top | good follows VDDL up during VDDL's own ramp, while rst_n is still low, and that crossing was taken for good's rise | good's rise is timed from 2 us on |
+| top | the large-offset case first took its offset against Ix rather than the current the search saw | offset written as the X current less the current during calibration |
