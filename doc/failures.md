@@ -2,9 +2,11 @@
 
 Each failure below was found in a simulation of the first-cut circuit, at
 schematic level. Its cause and fix are given in the order in which it was met.
-The bench and corner that showed it are named. A limit missed after a fix
-would be listed here with each attempt and its figure. None is missed at the
-time of writing, as the results table in the README shows.
+The bench and corner that showed it are named. A figure before a fix comes
+from a `signoff sim` run of that bench during the design on 2026-12-24, not
+kept. A figure after a fix comes from the `signoff run` of 2026-12-24 whose
+results the README gives. A limit missed after a fix would be listed here
+with each attempt and its figure. None is missed in that run.
 
 ## 1 Conveyor core
 
@@ -20,8 +22,8 @@ outside that inner loop, and gave a healthy margin.
 The capacitor was moved to the second stage's own output (gatep, the gate of
 the followers), so the inner loop holds only the second stage. Phase margin
 is now 70.2 to 77.5 degrees over the corners (loop bench), and the top bench
-no longer oscillates. The input resistance rose from about 0.2 ohm to at most
-27 ohm (ac bench, ss_cold), within its limit.
+meets its offset and function rows at every corner. The input resistance rose
+from about 0.2 ohm to at most 27 ohm (ac bench, ss_cold), within its limit.
 
 ### 1.2 Gmin stepping at every DC point
 
@@ -52,8 +54,8 @@ drive a NOR latch.
 
 A first mismatch estimate of the comparator gave 17 mV at 1 sigma, set by
 the minimum-size latch and precharge devices. They were made 1 um long and
-4 um wide, and the block's own mismatch runs at tt then gave about 2.7 mV at
-1 sigma. Those runs are not part of CI. The comparator's offset enters the
+4 um wide, and mismatch runs of the comparator bench at tt then gave about
+2.7 mV at 1 sigma. Those runs were not kept and are not part of CI. The comparator's offset enters the
 offset rows through the top bench's mismatch samples.
 
 ### 2.4 On resistance of tg_load
@@ -100,7 +102,7 @@ delay is now also cleared while the start-up node shows the loop dead (xdead).
 The delay node rose slowly through the threshold of its inverter, and good
 glitched there on the slow ramp. A feedback device (xlatch) now lifts the
 delay node to VDD once the inverter has switched, so good rises once. It
-rises 14 to 65 us after VDD passes the detector's threshold (startup bench).
+rises 14.3 to 64.3 us after VDD passes 4.2 V (startup bench).
 
 ## 4 Benches
 
