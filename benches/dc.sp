@@ -46,7 +46,7 @@ save i(vzmeas)
 foreach yvolts 1.8 2.1 2.4 2.5
   alter vy dc=$yvolts
   alter vswitch dc=$yvolts
-  dc isense -110u 110u 5u
+  dc isense -110u 110u 2.5u
   let iz = i(vzmeas)
 end
 wrdata transfer.txt dc1.iz dc2.iz dc3.iz dc4.iz

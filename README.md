@@ -43,7 +43,10 @@ The table gives every row of the specification and every row of the project's
 own with its worst figure. All figures come from the schematic netlists, with
 no layout extracted, and all were made by one `signoff run signoff/orpin.toml`
 on 2026-12-24 over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
-Mismatch rows use eight fixed-seed samples at tt. The last line of that run
+Mismatch rows use eight fixed-seed samples at tt. The specification holds
+current_gain, nonlinearity, bandwidth and input_resistance on the extracted
+transistors, so those four stay to be shown again once the core is drawn.
+The last line of that run
 was SIGNOFF OPEN, because the model, the logic bench and the flow of the
 search logic are not built yet. Those rows are listed in signoff/pending.
 
@@ -81,7 +84,8 @@ search logic are not built yet. Those rows are listed in signoff/pending.
 
 One top run at tt, pinned to one core, took 50 s of wall-clock time
 (`taskset -c 3 ngspice -b` on the deck that `make top` wrote, 2026-12-24).
-The search takes 27.8 us from good to done at tt.
+In the top run at tt of the same sign-off run the search took 27.8 us from
+good to done.
 
 Two parts differ from the plan. The DAC reference is a VGS/R current alone,
 because its sum with the beta-multiplier current spread more widely over the

@@ -29,8 +29,9 @@ from about 0.2 ohm to at most 27 ohm (ac bench, ss_cold), within its limit.
 
 The class-AB follower pair closes a local loop, and the operating point of
 the dc bench converges only through gmin stepping at each point of the sweep.
-This is a convergence cost, not a design fault. The dc bench takes about
-two minutes a corner and is left so.
+This is a convergence cost, not a design fault. With 2.5 uA steps the dc
+bench took 2 min 41 s at tt (`signoff sim signoff/orpin.toml dc --corner tt`,
+2026-12-24) and is left so.
 
 ## 2 Trim path
 
