@@ -41,8 +41,9 @@ The blocks and the signals between them are shown below.
 
 The table gives every row of the specification and every row of the project's
 own with its worst figure. All figures come from the schematic netlists, with
-no layout extracted, and all were made by one `signoff run signoff/orpin.toml`
-on 2026-12-24 over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
+no layout extracted, and all were made by the `signoff run signoff/orpin.toml`
+that `.ci/run` made on a fresh clone of commit b1c58c8 on 2026-12-24 (the
+whole sign-off took 254 s), over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
 Mismatch rows use eight fixed-seed samples at tt. The specification holds
 current_gain, nonlinearity, bandwidth and input_resistance on the extracted
 transistors, so those four stay to be shown again once the core is drawn.
@@ -53,7 +54,7 @@ search logic are not built yet. Those rows are listed in signoff/pending.
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | current_gain | at most 3 % | 0.054 % | ff_cold | dc |
-| nonlinearity | at most 2 uA | 0.016 uA | ff_hot | dc |
+| nonlinearity | at most 2 uA | 0.017 uA | ff_hot | dc |
 | offset | at most 0.5 uA | 0.108 uA | ff_hot | top |
 | offset_mismatch | at most 0.5 uA | 0.114 uA | tt, sample 5 of 8 | top |
 | offset_before_calibration (stretch) | printed | 0.058 to 0.194 uA | over the corners | top |
@@ -84,7 +85,7 @@ search logic are not built yet. Those rows are listed in signoff/pending.
 
 One top run at tt, pinned to one core, took 50 s of wall-clock time
 (`taskset -c 3 ngspice -b` on the deck that `make top` wrote, 2026-12-24).
-In the top run at tt of the same sign-off run the search took 27.8 us from
+In the top run at tt of that same sign-off run the search took 27.8 us from
 good to done.
 
 Two parts differ from the plan. The DAC reference is a VGS/R current alone,
