@@ -118,6 +118,10 @@ The table gives each finding with the run that covers it. A run named as
        bit 4 wrongly and ends at -0.35 uA.
      - high
      - VREF's source resistance held to 15 kOhm or less, so CAP resets
-       through tg_reset and the divider with time constants to spare.
+       through tg_reset and the divider with time constants to spare. By
+       hand from the worst figures (14.3 kOhm of source, 0.81 kOhm of
+       tg_reset, CAP and VREF's own 4 pF): about 0.12 us, so 1 us leaves
+       under 0.1% of the last excursion, below 2 mV after a 1.9 V swing,
+       small beside the offset budget.
      - comparator bench, row vref_source; top bench case with 3.65 uA
        through the source during calibration, row offset_large.
