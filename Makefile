@@ -11,7 +11,7 @@ COSIM     := $(BUILD)/cosim
 COSIM_LIB := $(COSIM)/orpin_sar_cosim.so
 RTL       := rtl/orpin_sar.sv rtl/orpin_sar_cosim.sv
 
-.PHONY: all cosim test signoff check top clean
+.PHONY: all cosim netlists test signoff check top clean
 
 all: cosim
 
@@ -33,6 +33,13 @@ $(COSIM_LIB): $(RTL)
 	    < /dev/null > vlnggen.log 2>&1 || true
 	@test -f $@ || { cat $(COSIM)/vlnggen.log; \
 	    echo "error: $@ was not built" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Typed-out netlists
+# ----------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) scripts/orpin_dac.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -53,9 +53,9 @@ xkick    pbias   kick    nbias   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
 * ----------------------------------------------------------------------------
 
 xncasf   ncas    pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ pbias unit, 10 uA
-xncas    ncas    ncas    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5 nf=1 ad=1 as=1 pd=5 ps=5                   $ ncas reference, vtn + 0.7 V at 10 uA; to be retuned
+xncas    ncas    ncas    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5 nf=1 ad=1 as=1 pd=5 ps=5                   $ ncas reference, vtn + 0.7 V at 10 uA; mirror_n keeps 0.5 V of drain at tt
 xpcasf   pcas    nbias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ nbias unit, 10 uA
-xpcas    pcas    pcas    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ pcas reference, |vtp| + 0.7 V at 10 uA; to be retuned
+xpcas    pcas    pcas    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ pcas reference, |vtp| + 0.7 V at 10 uA; mirror_p keeps 0.48 V of drain at tt
 
 * ----------------------------------------------------------------------------
 * DAC reference

@@ -1,6 +1,7 @@
 * ============================================================================
 * orpin_dac.spice  Six-bit offset-binary current DAC at ZI
 * ============================================================================
+* typed out by scripts/orpin_dac.py; edit the script, not this file
 .subckt orpin_dac zi d5 d4 d3 d2 d1 d0 calh calhb vdd vddl vss ndac pdac pcas
 
 * ----------------------------------------------------------------------------

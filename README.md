@@ -118,9 +118,10 @@ The sources are laid out as the next table shows.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block; orpin_analog and orpin wire them |
+| scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`) |
 | benches/ | ngspice decks named after the figures that they print |
 | rtl/ | orpin_sar and its d_cosim wrapper |
 | orpin/ | measurement code used by the benches (gain error, nonlinearity, offset) |
-| tests/ | tests of the measurement code and of the search in d_cosim; inputs in tests/cases/ |
+| tests/ | tests of the measurement code, of the search in d_cosim and of the typed-out DAC netlist; inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review and design failures |
