@@ -42,8 +42,8 @@ The blocks and the signals between them are shown below.
 The table gives every row of the specification and every row of the project's
 own with its worst figure. All figures come from the schematic netlists, with
 no layout extracted, and all were made by the `signoff run signoff/orpin.toml`
-that `.ci/run` made on a fresh clone of commit b1c58c8 on 2026-12-24 (the
-whole sign-off took 254 s), over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
+that `.ci/run` made on a fresh clone of commit af2bf18 on 2026-12-24 (the
+whole sign-off took 290 s), over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
 Mismatch rows use eight fixed-seed samples at tt. The specification holds
 current_gain, nonlinearity, bandwidth and input_resistance on the extracted
 transistors, so those four stay to be shown again once the core is drawn.
