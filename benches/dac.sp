@@ -10,7 +10,7 @@ vsupply vdd  0 {vdd}
 vlogic  vddl 0 {vddl}
 
 * blocks
-xbias   vdd vddl 0 nbias pbias ncas pcas ndac pdac good orpin_bias
+xbias   vdd vddl 0 nbias pbias ncas pcas pcas2 ndac pdac good orpin_bias
 xdac    zi d5 d4 d3 d2 d1 d0 calh calhb vdd vddl 0 ndac pdac pcas orpin_dac
 
 * ZI held at the calibration level

@@ -13,7 +13,7 @@ vlogic  vddl     0 {vddl}
 * ----------------------------------------------------------------------------
 * Bias on a 1 us ramp
 * ----------------------------------------------------------------------------
-xfast   vdd_fast vddl 0 nbias_fast pbias_fast ncas_fast pcas_fast ndac_fast
+xfast   vdd_fast vddl 0 nbias_fast pbias_fast ncas_fast pcas_fast pcas2_fast ndac_fast
 +       pdac_fast good_fast orpin_bias
 
 * consumer gates
@@ -21,6 +21,7 @@ cnbias_fast nbias_fast 0        2p
 cpbias_fast pbias_fast vdd_fast 3p
 cncas_fast  ncas_fast  0        3p
 cpcas_fast  pcas_fast  vdd_fast 3p
+cpcas2_fast pcas2_fast vdd_fast 2p
 cndac_fast  ndac_fast  0        15p
 cpdac_fast  pdac_fast  vdd_fast 1p
 cgood_fast  good_fast  0        10f
@@ -32,7 +33,7 @@ vmeter_fast vddl drain_fast 0
 * ----------------------------------------------------------------------------
 * Bias on a 100 us ramp
 * ----------------------------------------------------------------------------
-xslow   vdd_slow vddl 0 nbias_slow pbias_slow ncas_slow pcas_slow ndac_slow
+xslow   vdd_slow vddl 0 nbias_slow pbias_slow ncas_slow pcas_slow pcas2_slow ndac_slow
 +       pdac_slow good_slow orpin_bias
 
 * consumer gates
@@ -40,6 +41,7 @@ cnbias_slow nbias_slow 0        2p
 cpbias_slow pbias_slow vdd_slow 3p
 cncas_slow  ncas_slow  0        3p
 cpcas_slow  pcas_slow  vdd_slow 3p
+cpcas2_slow pcas2_slow vdd_slow 2p
 cndac_slow  ndac_slow  0        15p
 cpdac_slow  pdac_slow  vdd_slow 1p
 cgood_slow  good_slow  0        10f

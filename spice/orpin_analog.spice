@@ -5,8 +5,8 @@
 + cal rst_cap cmp_clk cmp good
 
 * conveyor
-xcore  y x xfb zi vdd vss nbias pbias ncas pcas orpin_core
-xbias  vdd vddl vss nbias pbias ncas pcas ndac pdac good orpin_bias
+xcore  y x xfb zi vdd vss nbias pbias ncas pcas pcas2 orpin_core
+xbias  vdd vddl vss nbias pbias ncas pcas pcas2 ndac pdac good orpin_bias
 
 * trim DAC
 xdac   zi code5 code4 code3 code2 code1 code0 calh calhb vdd vddl vss ndac pdac pcas

@@ -1,7 +1,7 @@
 * ============================================================================
 * orpin_bias.spice  Beta-multiplier bias, DAC reference and power good
 * ============================================================================
-.subckt orpin_bias vdd vddl vss nbias pbias ncas pcas ndac pdac good
+.subckt orpin_bias vdd vddl vss nbias pbias ncas pcas pcas2 ndac pdac good
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -56,6 +56,12 @@ xncasf   ncas    pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1
 xncas    ncas    ncas    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5 nf=1 ad=1 as=1 pd=5 ps=5                   $ ncas reference, vtn + 0.7 V at 10 uA; mirror_n keeps 0.5 V of drain at tt
 xpcasf   pcas    nbias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ nbias unit, 10 uA
 xpcas    pcas    pcas    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ pcas reference, |vtp| + 0.7 V at 10 uA; mirror_p keeps 0.48 V of drain at tt
+
+* Two diodes put pcas2 one |vtp| and a little below pcas, so that the output
+* stack of mirror_p leaves 0.5 to 1.1 V across its cascode over the corners.
+xpcas2f  pcas2   nbias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ nbias unit, 10 uA
+xpcas2a  pc2m    pc2m    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=10 as=10 pd=41 ps=41              $ upper diode, 0.15 V overdrive
+xpcas2b  pcas2   pcas2   pc2m    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=10 as=10 pd=41 ps=41              $ lower diode, body at vdd for a little more drop
 
 * ----------------------------------------------------------------------------
 * DAC reference

@@ -1,0 +1,57 @@
+orpin rz: output resistance at Z in run mode, code 32
+* ============================================================================
+* rz.sp  Output resistance at Z with Z forced from 1.0 to 2.5 V
+* ============================================================================
+.include spice/orpin_analog.spice
+
+* supplies
+vdd  vdd  0 {vdd}
+vddl vddl 0 {vddl}
+
+* Y drive, and the sense-FET as a Norton source at zero current
+vy      yset 0 2.1
+ry      yset y 1k
+vswitch yhold 0 2.1
+rsense  x yhold 20k
+isense  x yhold 0
+cx      x 0 1p
+
+* Z forced in place of its load
+vzforce z 0 2.5
+
+* code 32, run mode
+vhigh   high 0 {vddl}
+rcode5  high code5 1k
+rcode4  0 code4 1k
+rcode3  0 code3 1k
+rcode2  0 code2 1k
+rcode1  0 code1 1k
+rcode0  0 code0 1k
+rcal    0 cal 1k
+rreset  0 rst_cap 1k
+rclk    0 cmp_clk 1k
+
+xdut y x x z vdd vddl 0 code5 code4 code3 code2 code1 code0 cal rst_cap cmp_clk cmp good
++    orpin_analog
+
+* next stage of the logic outputs
+xloadcmp  cmp  0 0 vddl vddl cmp_in  sky130_fd_sc_hd__buf_1
+xloadgood good 0 0 vddl vddl good_in sky130_fd_sc_hd__buf_1
+
+.control
+* current out of Z at the run-mode level and at the calibration level
+op
+set iz_run = "$&i(vzforce)"
+alter vzforce dc=1.0
+op
+set iz_cal = "$&i(vzforce)"
+
+* ngspice keeps a vector only in its own plot, so both are carried as text
+let iz_run = -$iz_run
+let iz_cal = -$iz_cal
+let z_shift_ua = (iz_cal - iz_run) * 1e6
+print z_shift_ua
+let rz_mohm = 1.5 / abs(iz_cal - iz_run) / 1e6
+print rz_mohm
+.endc
+.end

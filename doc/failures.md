@@ -33,6 +33,23 @@ This is a convergence cost, not a design fault. With 2.5 uA steps the dc
 bench took 2 min 41 s at tt (`signoff sim signoff/orpin.toml dc --corner tt`,
 2026-12-24) and is left so.
 
+### 1.3 Output resistance at ZI at the fast corners
+
+With Z forced from 1.0 to 2.5 V in run mode (rz bench, code 32, Ix = 0), Iz
+moved by 0.035 uA at ff_cold and 0.033 uA at ff_hot (r_z of 43 and 46 MOhm,
+against 50 MOhm). Two causes were found by reading each device's current at
+both points. At ff_hot the NMOS cascode (l = 1) had a gain of only 18, so the
+bottom mirror moved 0.017 uA. At ff_cold the PMOS cascode held 4 V from s2 to
+ZI = 1.0 V and lost 0.016 uA to impact ionisation into its well. Lengthening
+the PMOS cascode does not help: at l = 2 the model bin loses 10% of the drain
+current at ss_cold, and l = 4 loses more than l = 1. The bottom mirror is now
+240/4 with 240/2 cascodes, and the top mirror's output has a second cascode
+(xm5, gate on a new bias line pcas2), which leaves 0.5 to 1.1 V on xm4. The
+rz bench gives 112 MOhm at ff_hot and 144 MOhm at ff_cold, and at least 300
+MOhm at the other corners (`signoff sim signoff/orpin.toml rz`, each corner).
+The price is bandwidth, 15 MHz at ss_hot from 31.7 MHz, for the larger NMOS
+mirror gates.
+
 ## 2 Trim path
 
 ### 2.1 Comparator kickback on VREF
