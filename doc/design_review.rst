@@ -125,3 +125,58 @@ The table gives each finding with the run that covers it. A run named as
        small beside the offset budget.
      - comparator bench, row vref_source; top bench case with 3.65 uA
        through the source during calibration, row offset_large.
+
+2 Review of the first circuit and of the plan for the drawn core
+=================================================================
+
+The first circuit was reviewed against its runs, and the plan for the drawn
+core against the built netlists and the sign-off tool's documentation, by
+reading only. The table gives the findings that this release repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - ff_hot, run mode, code 32, Ix = 0: forcing Z from 1.0 to 2.5 V moved
+       Iz by 0.071 uA (21 MOhm), against 50 MOhm and 0.03 uA in the offset
+       budget, so the search's rounding threshold moved by as much.
+     - medium
+     - A longer NMOS mirror with longer cascodes, and a second PMOS cascode
+       at the top mirror's output on its own bias line (pcas2), which keeps
+       the first cascode out of impact ionisation at ZI = 1.0 V.
+     - rz bench, row rz_output at every corner; the power-up rows at
+       ff_hot.
+   * - R11
+     - The dc bench took 2 min 41 s at tt on the schematic, and a planted
+       fault aimed at dc reruns it at all five corners.
+     - low
+     - Planted circuit faults aim at startup (orpin_bias), the layout
+       fault at LVS. The CI time is recorded once the core is drawn.
+     - the CI run time in the README, with the run that made it.
+   * - R14
+     - Once orpin_core has its layout, every bench simulates the netlist
+       extracted from the GDS, so a fault planted in the core's schematic
+       alone moves no figure, and one in the layout script with no rebuild
+       leaves the GDS unpatched.
+     - high
+     - The circuit fault goes into orpin_bias, which is not drawn. The
+       layout fault patches the layout script and rebuilds with
+       make layout.
+     - the [[fault]] entries of both configurations, each caught in
+       signoff run.
+   * - R15
+     - orpin_opamp ties five bodies off the rails (xfoln and xfolp on X,
+       xrepn and xrepp on mid, the input pair on tail). A layout with only
+       the N follower in deep n-well fails LVS on xrepn's body, and retying
+       it to vss multiplies the class-AB quiescent current.
+     - medium
+     - Isolated p-wells over deep n-well for xfoln and xrepn, separate
+       n-wells for xfolp, xrepp and the input pair, each with its own
+       dummies, deep n-wells 6.3 um apart, the schematic's bodies kept.
+     - LVS and DRC of the core's own configuration.
