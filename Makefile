@@ -11,7 +11,7 @@ COSIM     := $(BUILD)/cosim
 COSIM_LIB := $(COSIM)/orpin_sar_cosim.so
 RTL       := rtl/orpin_sar.sv rtl/orpin_sar_cosim.sv
 
-.PHONY: all cosim netlists test signoff check top clean
+.PHONY: all cosim netlists test signoff check top crossings crossing-runs clean
 
 all: cosim
 
@@ -56,6 +56,38 @@ check: test signoff
 # whole circuit with its logic at the typical corner
 top: all
 	$(SIGNOFF) sim signoff/orpin.toml top --corner tt
+
+# ----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ----------------------------------------------------------------------------
+
+CROSS        := $(BUILD)/crossings
+CROSS_CONFIG := corners/orpin_crossings.toml
+CROSS_MAIN   := x_ss_cold x_ff_hot_low x_ss_cold_rc_low x_ff_hot_rc_high
+CROSS_RUNS   := $(foreach bench,loop ac startup dac tgate,\
+                    $(foreach corner,$(CROSS_MAIN),$(bench).$(corner))) \
+                $(foreach bench,comparator level_shifter,\
+                    $(foreach corner,$(CROSS_MAIN) x_sf_cold,$(bench).$(corner))) \
+                top.x_ff_hot_low top.x_sf_cold
+
+# Every run is started afresh on one core, three at most at once, the long
+# top runs first. A run that fails leaves its exit status in its log, so the
+# table still lists it.
+crossings: all
+	rm -rf $(CROSS)
+	$(MAKE) -j3 crossing-runs
+	$(PYTHON) scripts/crossings_table.py $(CROSS_CONFIG) $(CROSS) $(CROSS_RUNS) \
+	    > doc/crossings.md
+
+crossing-runs: $(foreach run,$(filter top.%,$(CROSS_RUNS)) \
+                  $(filter-out top.%,$(CROSS_RUNS)),$(CROSS)/$(run).log)
+
+$(CROSS)/%.log:
+	@mkdir -p $(CROSS)
+	$(SIGNOFF) sim -j 1 $(CROSS_CONFIG) $(basename $*) \
+	    --corner $(patsubst .%,%,$(suffix $*)) --out $(CROSS)/$(subst .,_,$*) \
+	    > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	@mv $@.part $@
 
 clean:
 	rm -rf $(BUILD)
