@@ -104,6 +104,11 @@ make top      # whole circuit at tt: signoff sim signoff/orpin.toml top --corner
 make check    # pytest on the measurement code and the logic, then signoff run signoff/orpin.toml
 ```
 
+The crossing corners are run outside CI by `make crossings`. It runs the
+shortest bench of each block once at each corner of
+corners/orpin_crossings.toml, three runs at a time, and writes the figures
+against their rows into doc/crossings.md, failed runs included.
+
 Both need ngspice with XSPICE d_cosim, Verilator, Python 3 with numpy and
 pytest, the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command
 that this project needs and does not contain. .ci/run installs the packages
@@ -118,10 +123,11 @@ The sources are laid out as the next table shows.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block; orpin_analog and orpin wire them |
-| scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`) |
+| scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`), and crossings_table.py, which writes doc/crossings.md |
 | benches/ | ngspice decks named after the figures that they print |
 | rtl/ | orpin_sar and its d_cosim wrapper |
 | orpin/ | measurement code used by the benches (gain error, nonlinearity, offset) |
 | tests/ | tests of the measurement code, of the search in d_cosim and of the typed-out DAC netlist; inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review and design failures |
+| corners/ | the crossing corners, a configuration that includes the sign-off one |
+| doc/ | design review, design failures and the generated crossing results |

@@ -122,6 +122,32 @@ glitched there on the slow ramp. A feedback device (xlatch) now lifts the
 delay node to VDD once the inverter has switched, so good rises once. It
 rises 14.3 to 64.3 us after VDD passes 4.2 V (startup bench).
 
+### 3.7 DAC reference at the crossing corners (open)
+
+The DAC's unit current is a vgs over a res_high_po resistor, and over the
+five corners the kit pairs slow transistors with high resistors, which
+offsets the larger vgs. Crossed, that pairing is lost. `make crossings` of
+2026-12-25 (doc/crossings.md) gave an LSB of 0.344 uA with ss transistors
+and low passives at -40 C and 0.180 uA with ff transistors and high passives
+at 125 C, against 0.2125 to 0.2875 uA, and a half span of 6.62 uA (ff, 125 C,
+4.5 V, typical passives) and 5.58 uA, against 6.8 uA. The sheet resistance
+of res_high_po alone moves by -14.8% and +13.8% at its corners, which takes
+a ratio of 1.34 out of the row's 1.35, so no vgs over this resistor can hold
+the row at the crossed corners. It is not mended.
+
+### 3.8 good falling during calibration at ss and -40 C with low passives (open)
+
+A whole-circuit run outside `make crossings`
+(`signoff sim -j 1 corners/orpin_crossings.toml top --corner x_ss_cold_rc_low --samples 0`,
+2026-12-25) never ended its search. good rose at 46 us and fell at 58 us,
+rose again and fell again, so done never rose. The VDD threshold of the power
+good comparator is 4.44 V there (a DC sweep of orpin_bias alone), so at 4.5 V
+its node low sits at 1.4 V, between the rails. When a trial code pulls ZI to
+0.12 V, the DAC's sinks pull ndac down by 20 mV through their gate
+capacitance, pdac follows, and the comparator trips. The same run with ff
+transistors and high passives at 125 C met every row of the top bench. It is
+not mended.
+
 ## 4 Benches
 
 The following were faults of the benches, not of the design, and are kept
