@@ -7,8 +7,4 @@ xopamp y xfb x sup_hi sup_lo vdd vss nbias pbias orpin_opamp
 xtop   sup_hi zi vdd pcas pcas2 orpin_mirror_p
 xbot   sup_lo zi vss ncas orpin_mirror_n
 
-* wire loads, estimated
-cw_sup_hi sup_hi vss 10f
-cw_sup_lo sup_lo vss 10f
-cw_zi     zi     vss 20f
 .ends orpin_core

@@ -11,8 +11,4 @@ xm2 s2  in   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=4 nf=1 ad=120 as=120 p
 xm3 in  ncas s1  vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 nf=1 ad=120 as=120 pd=481 ps=481 $ l=1 gives a cascode gain of only 18 at ff_hot
 xm4 out ncas s2  vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 nf=1 ad=120 as=120 pd=481 ps=481 $ matched to xm3
 
-* wire loads, estimated
-cw_in  in  vss 10f
-cw_s1  s1  vss 5f
-cw_s2  s2  vss 5f
 .ends orpin_mirror_n

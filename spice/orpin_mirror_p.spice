@@ -17,8 +17,4 @@ xm4 s4  pcas s2  vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=1 ad=100 as=100 p
 * xm5 takes all but 0.5 to 1.1 V of that.
 xm5 out pcas2 s4  vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=1 ad=200 as=200 pd=801 ps=801 $ wide, so that Z reaches 2.7 V at 120 uA and 4.5 V
 
-* wire loads, estimated
-cw_in  in  vdd 10f
-cw_s1  s1  vdd 5f
-cw_s2  s2  vdd 5f
 .ends orpin_mirror_p

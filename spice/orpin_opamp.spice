@@ -29,15 +29,7 @@ xfoln sup_hi gaten out out sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 nf=1 ad=30 as=3
 xfolp sup_lo gatep out out sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=1 ad=80 as=80 pd=321 ps=321 $ 0.25 V overdrive at 120 uA; body on source
 
 * compensation
-xrz stage zc vss sky130_fd_pr__res_high_po w=1 l=10 $ about 1/gm of xgain, moves the zero left
+xrz stage zc vss sky130_fd_pr__res_high_po_1p41 l=14.3 $ 3.55 kOhm at tt, about 1/gm of xgain, moves the zero left
 xcc zc gatep sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 10 MHz unity gain with the input pair
 
-* wire loads, estimated
-cw_tail  tail  vss 5f
-cw_d1    d1    vss 5f
-cw_stage stage vss 5f
-cw_gaten gaten vss 5f
-cw_gatep gatep vss 5f
-cw_mid   mid   vss 2f
-cw_zc    zc    vss 2f
 .ends orpin_opamp
