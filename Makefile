@@ -5,13 +5,18 @@
 PYTHON    ?= python3
 NGSPICE   ?= ngspice
 SIGNOFF   ?= signoff
+MAGIC     ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 BUILD     := build
 COSIM     := $(BUILD)/cosim
 COSIM_LIB := $(COSIM)/orpin_sar_cosim.so
 RTL       := rtl/orpin_sar.sv rtl/orpin_sar_cosim.sv
 
-.PHONY: all cosim netlists test signoff check top clean
+LAYOUT    := $(BUILD)/layout/orpin_core.gds
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all cosim netlists layout layout-png test signoff check top clean
 
 all: cosim
 
@@ -42,13 +47,32 @@ netlists:
 	$(PYTHON) scripts/orpin_dac.py
 
 # ----------------------------------------------------------------------------
+# Layout of the conveyor core
+# ----------------------------------------------------------------------------
+
+# Magic exits 0 after a script error, so the log and the GDS are checked.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/orpin_core.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/orpin_core.tcl \
+	    < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@! grep -n "Error" $(BUILD)/layout/magic.log
+	@test -f $@ || { echo "error: $@ was not built" >&2; exit 1; }
+
+layout-png: $(LAYOUT)
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(LAYOUT) doc/orpin_core_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
+	$(SIGNOFF) run signoff/orpin_core.toml
 	$(SIGNOFF) run signoff/orpin.toml
 
 check: test signoff

@@ -487,7 +487,6 @@ pin vss metal1 [lindex $mnring 0] 25
 
 file mkdir $out
 foreach key [lsort [array names ::rows]] { puts "row $key $::rows($key)" }
-save $out/orpin_core_draw.mag
 flatten orpin_core
 load orpin_core
 select top cell
