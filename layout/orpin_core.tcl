@@ -1,8 +1,6 @@
 # ============================================================================
 # orpin_core.tcl  Layout of the conveyor core, drawn by hand
 # ============================================================================
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-#       layout/orpin_core.tcl      (from the project's root; writes build/layout)
 
 set out      build/layout
 set gap      0.5
@@ -41,14 +39,17 @@ proc vwire {layer x y1 y2 {w 0.5}} {
                 [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
-# via stack from metal a to metal b (1 to 4), centred on x y
+# via stack from metal a to metal b (1 to 4), centred on x y; a metal passed
+# through gets a pad, as a bare via leaves it under its minimum area
 proc via {x y a b} {
     set sizes {1 0.26 2 0.28 3 0.32}
     for {set m $a} {$m < $b} {incr m} {
         set h [expr {[dict get $sizes $m] / 2.0}]
         at [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
         sky130::via${m}_draw
-        if {$m > $a} { rect metal$m [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
+        if {$m > $a} {
+            rect metal$m [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        }
     }
 }
 

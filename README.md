@@ -101,10 +101,10 @@ builds everything, runs the tests and runs the whole sign-off.
 
 ```
 make top      # whole circuit at tt: signoff sim signoff/orpin.toml top --corner tt
-make check    # pytest on the measurement code and the logic, then signoff run signoff/orpin.toml
+make check    # pytest, the core's GDS, then signoff run on orpin_core.toml and orpin.toml
 ```
 
-Both need ngspice with XSPICE d_cosim, Verilator, Python 3 with numpy and
+Both need ngspice with XSPICE d_cosim, Verilator, Magic, Python 3 with numpy and
 pytest, the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command
 that this project needs and does not contain. .ci/run installs the packages
 and calls `make check`. Only a last line of SIGNOFF PASS is signed off. A last
@@ -118,10 +118,11 @@ The sources are laid out as the next table shows.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block; orpin_analog and orpin wire them |
-| scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`) |
+| scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`), and layout_png.py, which draws the layout picture (`make layout-png`) |
+| layout/ | orpin_core.tcl, the Magic script that draws the core (`make layout` writes build/layout/orpin_core.gds) |
 | benches/ | ngspice decks named after the figures that they print |
 | rtl/ | orpin_sar and its d_cosim wrapper |
 | orpin/ | measurement code used by the benches (gain error, nonlinearity, offset) |
 | tests/ | tests of the measurement code, of the search in d_cosim and of the typed-out DAC netlist; inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the picture of the core's layout |
