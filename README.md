@@ -126,3 +126,36 @@ The sources are laid out as the next table shows.
 | tests/ | tests of the measurement code, of the search in d_cosim and of the typed-out DAC netlist; inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, design failures and the picture of the core's layout |
+
+## 5 Layout of the core
+
+orpin_core is drawn by layout/orpin_core.tcl, which places the kit's Magic
+device generators and wires them by hand. The PMOS mirror and the op-amp's
+tail and second-stage sources share one n-well at VDD at the top. Below it are
+the input pair, the P follower and its replica, each in its own n-well (tail, X
+and mid), then the first-stage load with the second stage, the Miller
+capacitor with the zero resistor, and the N follower and its replica, each in
+an isolated p-well over its own deep n-well. The NMOS mirror is at the bottom.
+Every device is split into fingers of 10 um (8 um for the 8 um sources). The
+mirror pairs are common-centroid ABBA rows, the NMOS mirror pair in two rows
+(ABBA over BAAB), the input and load pairs are interdigitated, and every array
+ends in a dummy finger on its well's net.
+
+![orpin_core layout](doc/orpin_core_layout.png)
+
+The picture is generated from the GDS by `make layout-png`. The figures of the
+drawn core are given in the next table. They come from runs on commit ec3b848,
+outside CI: `signoff run signoff/orpin_core.toml` (SIGNOFF PASS) and
+`signoff sim signoff/orpin.toml` for ac at ss_hot and dc at tt, both on the
+extracted core with the other blocks as schematics.
+
+| Figure | Drawn core | Schematic | Source |
+|---|---|---|---|
+| area | 20,314 um2 | | lvs, CELL.area_um2 |
+| DRC errors, KLayout deck and Magic full rules | 0 | | drc |
+| LVS | match | | lvs |
+| gain error of the core alone, worst corner (ff_hot) | 0.0144 % (limit 0.5 %) | | core |
+| bandwidth, ss_hot | 14.3 MHz | 15.2 MHz | ac |
+| input resistance at 100 kHz, ss_hot | 21.6 ohm | 20.5 ohm | ac |
+| gain error, tt | 0.0070 % | 0.0069 % | dc |
+| INL, tt | 0.0018 uA | 0.0019 uA | dc |
