@@ -1,5 +1,5 @@
 # ============================================================================
-# measure.py  Figures from the dc and top bench outputs
+# measure.py  Figures from the dc, top and power bench outputs
 # ============================================================================
 
 import argparse
@@ -108,8 +108,8 @@ def transfer(path):
 # Settled top-bench values
 # ----------------------------------------------------------------------------
 
-def settled(path):
-    errors = {label: [] for label in LABELS}
+def read_settled(path, labels):
+    errors = {label: [] for label in labels}
     for number, tokens in read_lines(path):
         if len(tokens) != 3:
             raise MeasureError(f"{path}: line {number}: {len(tokens)} fields, "
@@ -120,14 +120,27 @@ def settled(path):
         ix, iz = (to_number(path, number, token) for token in tokens[1:])
         errors[label].append(abs(iz - ix))
 
-    missing = [label for label in LABELS if not errors[label]]
+    missing = [label for label in labels if not errors[label]]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)} lines")
+    return errors
 
+
+def settled(path):
+    errors = read_settled(path, LABELS)
     return {
         "offset_precal_ua": MICRO * max(errors["precal"]),
         "offset_ua":        MICRO * max(errors["offset"]),
         "convey_error_ua":  MICRO * max(errors["step"]),
+    }
+
+
+# The power bench has no steps of Ix, so a step line there is refused.
+def offset(path):
+    errors = read_settled(path, ("precal", "offset"))
+    return {
+        "offset_precal_ua": MICRO * max(errors["precal"]),
+        "offset_ua":        MICRO * max(errors["offset"]),
     }
 
 
@@ -147,10 +160,12 @@ def main(argv=None):
                                      parser_class=Parser)
     commands.add_parser("transfer").add_argument("file")
     commands.add_parser("settled").add_argument("file")
+    commands.add_parser("offset").add_argument("file")
 
     try:
         arguments = parser.parse_args(argv)
-        measure = transfer if arguments.command == "transfer" else settled
+        measure = {"transfer": transfer, "settled": settled,
+                   "offset": offset}[arguments.command]
         figures = measure(arguments.file)
     except MeasureError as error:
         print(f"orpin.measure: {error}", file=sys.stderr)
