@@ -23,8 +23,10 @@ orpin power: supply orders, VDD ramps and recalibration, whole circuit with its 
 * Timing
 * ----------------------------------------------------------------------------
 
-.param t_vdd   = {vddl_first ? 3u : 0}
-.param t_vddl  = {vddl_first ? 0 : ramp + 10u}
+* The windows open 101.2 us after VDD has ramped, time for good's delay at
+* the slow corners and a whole search, and the rst_n pulse comes then too.
+.param t_vdd   = {vddl_first ? 4u : 1u}
+.param t_vddl  = {vddl_first ? 1u : t_vdd + ramp + 10u}
 .param t_rst   = {t_vddl + 2.2u}
 .param t_pulse = {t_vdd + ramp + 101.2u}
 .param t_meas  = {recal ? t_pulse + 36u : t_pulse}
@@ -32,6 +34,7 @@ orpin power: supply orders, VDD ramps and recalibration, whole circuit with its 
 
 .csparam recal_on   = {recal}
 .csparam vddl_ready = {t_vddl + 1u}
+.csparam rst_at     = {t_rst}
 .csparam pulse_at   = {t_pulse}
 .csparam meas_at    = {t_meas}
 .csparam stop_at    = {t_stop}
@@ -109,15 +112,26 @@ let last    = length(time) - 1
 let before  = last - 1
 let done_hi = v(done_a) gt 0.9
 let cal_hi  = v(cal_a) gt 0.9
-let searches = mean(done_hi[1,$&last] gt done_hi[0,$&before]) * last
-let starts   = mean(cal_hi[1,$&last] gt cal_hi[0,$&before]) * last
+let searches = floor(mean(done_hi[1,$&last] gt done_hi[0,$&before]) * last + 0.5)
+let starts   = floor(mean(cal_hi[1,$&last] gt cal_hi[0,$&before]) * last + 0.5)
 print searches starts
 
-* good is read once VDDL has settled, since it follows VDDL up before that
-let settled = time ge vddl_ready
-let windows = time ge meas_at
-let good_us = vecmax(time * settled * (v(good_a) lt 0.9) * (1 - windows)) * 1e6
-print good_us
+* good follows VDDL up during its ramp, so it is read once VDDL has settled,
+* and a good already high then is given the time VDDL settled
+let settled    = time ge vddl_ready
+let windows    = time ge meas_at
+let good_hi    = v(good_a) gt 0.9
+let good_holds = vecmin(good_hi + (1 - windows)) gt 0
+let good_at    = vecmax(time * settled * (1 - good_hi) * (1 - windows))
+if good_at lt vddl_ready
+  let good_at = vddl_ready
+end
+if good_holds
+  let good_us = good_at * 1e6
+  print good_us
+else
+  echo "good was low in the measurement windows"
+end
 
 * done and cal in the windows, and the one expected search of each rst_n
 let expected   = 1 + recal_on
@@ -152,16 +166,32 @@ end
 * Settled currents
 * ----------------------------------------------------------------------------
 
-* Nothing is written unless the search ended as expected before the windows,
-* so that orpin.measure fails on a case that never calibrated.
+echo "calibrated $&calibrated" > offsets.txt
+
 if calibrated
-  let done_us = vecmax(time * (1 - done_hi) * (1 - windows)) * 1e6
+  let done_at = vecmax(time * (1 - done_hi) * (1 - windows))
+  let done_us = done_at * 1e6
   print done_us
 
-  * mid-code, the 3.5 us before the first search starts
+  * from the later of good and rst_n, or from the end of the rst_n pulse
+  let release_at = good_at
+  if release_at lt rst_at
+    let release_at = rst_at
+  end
+  if recal_on
+    let release_at = pulse_at + 1u
+  end
+  let search_us = (done_at - release_at) * 1e6
+  print search_us
+
+  * mid-code, up to 3.5 us before the first search starts and after VDDL has
+  * settled for 1 us
   let start_at    = vecmin(time + (1 - cal_hi))
   let precal_from = start_at - 4u
   let precal_to   = start_at - 0.5u
+  if precal_from lt vddl_ready + 1u
+    let precal_from = vddl_ready + 1u
+  end
   meas tran iz_precal avg i(vzmeas) from=$&precal_from to=$&precal_to
   meas tran ix_precal avg i(vsense) from=$&precal_from to=$&precal_to
 
@@ -178,7 +208,7 @@ if calibrated
   meas tran iz_y24 avg i(vzmeas) from=$&y24_from to=$&y24_to
   meas tran ix_y24 avg i(vsense) from=$&y24_from to=$&y24_to
 
-  echo "precal $&ix_precal $&iz_precal" > offsets.txt
+  echo "precal $&ix_precal $&iz_precal" >> offsets.txt
   echo "offset $&ix_y21 $&iz_y21" >> offsets.txt
   echo "offset $&ix_y18 $&iz_y18" >> offsets.txt
   echo "offset $&ix_y24 $&iz_y24" >> offsets.txt

@@ -108,9 +108,9 @@ def transfer(path):
 # Settled top-bench values
 # ----------------------------------------------------------------------------
 
-def read_settled(path, labels):
+def read_settled(path, labels, lines=None):
     errors = {label: [] for label in labels}
-    for number, tokens in read_lines(path):
+    for number, tokens in read_lines(path) if lines is None else lines:
         if len(tokens) != 3:
             raise MeasureError(f"{path}: line {number}: {len(tokens)} fields, "
                                f"expected label, ix and iz")
@@ -135,9 +135,31 @@ def settled(path):
     }
 
 
-# The power bench has no steps of Ix, so a step line there is refused.
+# ----------------------------------------------------------------------------
+# Power-bench offsets
+# ----------------------------------------------------------------------------
+
+class Uncalibrated(Exception):
+    pass
+
+
+# The power bench states first whether its search ended as expected. Without
+# a search there is no offset to give, and the bench's own calibrated figure
+# carries the failure. It has no steps of Ix, so a step line is refused.
 def offset(path):
-    errors = read_settled(path, ("precal", "offset"))
+    lines = read_lines(path)
+    number, tokens = lines[0]
+    if tokens not in (["calibrated", "0"], ["calibrated", "1"]):
+        raise MeasureError(f"{path}: line {number}: expected 'calibrated 0' "
+                           f"or 'calibrated 1' first")
+    if tokens[1] == "0":
+        if len(lines) > 1:
+            raise MeasureError(f"{path}: line {lines[1][0]}: values after "
+                               f"'calibrated 0'")
+        raise Uncalibrated(f"{path}: the search did not calibrate, so no "
+                           f"offset is given")
+
+    errors = read_settled(path, ("precal", "offset"), lines[1:])
     return {
         "offset_precal_ua": MICRO * max(errors["precal"]),
         "offset_ua":        MICRO * max(errors["offset"]),
@@ -170,6 +192,9 @@ def main(argv=None):
     except MeasureError as error:
         print(f"orpin.measure: {error}", file=sys.stderr)
         return 1
+    except Uncalibrated as note:
+        print(f"orpin.measure: {note}", file=sys.stderr)
+        return 0
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

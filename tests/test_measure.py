@@ -87,6 +87,27 @@ def test_settled(case):
 
 
 # ----------------------------------------------------------------------------
+# Power-bench offsets
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["power_basic.txt", "power_reversed.txt"])
+def test_offset(case):
+    values = figures("offset", case)
+    assert list(values) == ["offset_precal_ua", "offset_ua"]
+    assert values["offset_precal_ua"] == pytest.approx(0.07, abs=TIGHT)
+    assert values["offset_ua"]        == pytest.approx(0.44, abs=TIGHT)
+
+
+# The bench prints calibrated = 0 itself, and no offset is made up here.
+def test_offset_uncalibrated():
+    code, stdout, stderr = measure("offset", str(CASES / "power_uncalibrated.txt"))
+    assert code == 0
+    assert stdout == ""
+    assert len(stderr.splitlines()) == 1
+    assert "did not calibrate" in stderr
+
+
+# ----------------------------------------------------------------------------
 # Refused inputs
 # ----------------------------------------------------------------------------
 
@@ -111,6 +132,14 @@ def test_settled(case):
     ("settled",  "settled_unknown.txt",    "unknown label 'offst'"),
     ("settled",  "settled_missing.txt",    "no step lines"),
     ("settled",  "settled_fields.txt",     "line 2: 2 fields"),
+    ("offset",   "no_such_file.txt",       "cannot read"),
+    ("offset",   "power_empty.txt",        "empty"),
+    ("offset",   "power_no_flag.txt",      "line 1: expected 'calibrated 0' or 'calibrated 1'"),
+    ("offset",   "power_flag_2.txt",       "line 1: expected 'calibrated 0' or 'calibrated 1'"),
+    ("offset",   "power_after_zero.txt",   "line 2: values after 'calibrated 0'"),
+    ("offset",   "power_step.txt",         "line 6: unknown label 'step'"),
+    ("offset",   "power_missing.txt",      "no precal lines"),
+    ("offset",   "power_garbled.txt",      "line 4: '0.2u' is not a number"),
 ])
 def test_refused(command, case, message):
     code, stdout, stderr = measure(command, str(CASES / case))

@@ -1,5 +1,5 @@
 # ============================================================================
-# make_measure_cases.py  Generates the transfer_*.txt and settled_*.txt cases
+# make_measure_cases.py  Generates the transfer, settled and power cases
 # ============================================================================
 
 from pathlib import Path
@@ -119,3 +119,33 @@ basic = (HERE / "settled_basic.txt").read_text().splitlines(keepends=True)
 (HERE / "settled_nan.txt").write_text("".join(basic[:6] + ["step     1.0e-05  NaN\n"] + basic[6:]))
 (HERE / "settled_unknown.txt").write_text("".join(basic + ["offst    0.0  1.0e-07\n"]))
 (HERE / "settled_fields.txt").write_text("".join(basic[:1] + ["precal   0.0\n"] + basic[1:]))
+
+
+# ----------------------------------------------------------------------------
+# Power-bench offsets
+# ----------------------------------------------------------------------------
+
+# The precal line carries a source current, as in the recalibration case.
+POWER = [
+    ("precal",  2.0e-6,   1.93e-6),
+    ("offset",  0.0,      0.21e-6),
+    ("offset",  0.0,     -0.44e-6),
+    ("offset",  1.0e-6,   1.12e-6),
+]
+
+
+def write_power(name, flag, lines, extra=""):
+    rows = "".join(f"{label:<7} {ix: .6e} {iz: .6e}\n" for label, ix, iz in lines)
+    (HERE / name).write_text((f"calibrated {flag}\n" if flag is not None else "") + rows + extra)
+
+
+write_power("power_basic.txt",        1,    POWER)
+write_power("power_reversed.txt",     1,    POWER[::-1])
+write_power("power_uncalibrated.txt", 0,    [])
+write_power("power_no_flag.txt",      None, POWER)
+write_power("power_flag_2.txt",       2,    POWER)
+write_power("power_after_zero.txt",   0,    POWER)
+write_power("power_step.txt",         1,    POWER, "step     5.0e-05  5.04e-05\n")
+write_power("power_missing.txt",      1,    [line for line in POWER if line[0] != "precal"])
+write_power("power_garbled.txt",      1,    POWER[:2], "offset   0.0  0.2u\n")
+(HERE / "power_empty.txt").write_text("")
