@@ -11,7 +11,7 @@ COSIM     := $(BUILD)/cosim
 COSIM_LIB := $(COSIM)/orpin_sar_cosim.so
 RTL       := rtl/orpin_sar.sv rtl/orpin_sar_cosim.sv
 
-.PHONY: all cosim netlists test signoff check top clean
+.PHONY: all cosim netlists test signoff check top power clean
 
 all: cosim
 
@@ -56,6 +56,10 @@ check: test signoff
 # whole circuit with its logic at the typical corner
 top: all
 	$(SIGNOFF) sim signoff/orpin.toml top --corner tt
+
+# power-up orders, VDD ramps and recalibration at the typical corner
+power: all
+	$(SIGNOFF) sim signoff/orpin.toml power --corner tt
 
 clean:
 	rm -rf $(BUILD)

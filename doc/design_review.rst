@@ -87,8 +87,9 @@ The table gives each finding with the run that covers it. A run named as
      - A good signal from the bias, low while VDD is absent and rising at
        least 10 us after VDD passes about 4.2 V. It passes two flops and is
        ANDed into rst_n, and a fall of good restarts the search.
-     - top bench, whose VDD ramp ends after rst_n rises. Power-up cases for
-       both supply orders and both ramps are later.
+     - top bench, whose VDD ramp ends after rst_n rises; power bench, rows
+       power_up_offset and power_up_search (both supply orders, VDD ramps
+       of 1 us and 100 us, at tt and ff_hot).
    * - R8
      - At ss_cold VREF is 0.95 V against a 1.0 V threshold of a 5 V NMOS
        input pair, and a 5 mV decision takes about 2.5 us.

@@ -95,12 +95,15 @@ comparator's kickback lands alike on both inputs.
 
 ## 3 Running it
 
-Two commands serve. The first runs the whole circuit with its logic at the
-typical corner (power-up, calibration, offset and conveying), and the second
-builds everything, runs the tests and runs the whole sign-off.
+Three commands serve. The first runs the whole circuit with its logic at the
+typical corner (power-up, calibration, offset and conveying). The second runs
+it from both supply orders and both VDD ramps, and once more with an rst_n
+pulse after calibration. The third builds everything, runs the tests and runs
+the whole sign-off.
 
 ```
 make top      # whole circuit at tt: signoff sim signoff/orpin.toml top --corner tt
+make power    # both supply orders, 1 us and 100 us VDD ramps, and a recalibration, at tt
 make check    # pytest on the measurement code and the logic, then signoff run signoff/orpin.toml
 ```
 

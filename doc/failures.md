@@ -132,3 +132,5 @@ here because each one hid or faked a result for a while.
 | top | a `>` in a `let` line was read as an output redirect | compare with `gt` |
 | top | good follows VDDL up during VDDL's own ramp, while rst_n is still low, and that crossing was taken for good's rise | good's rise is timed from 2 us on |
 | top | the large-offset case first took its offset against Ix rather than the current the search saw | offset written as the X current less the current during calibration |
+| power | a case whose search never ran wrote no offsets, so the post step failed and voided the run, and calibrated = 0 was never judged | the deck writes its calibrated flag first, and orpin.measure gives no offset, without failing, after `calibrated 0` |
+| power | good's rise was read from 0 where good followed VDDL up, or was already high when VDDL settled, and printed as 0 us | good is read only after VDDL has settled, and is given that time when it is already high |
