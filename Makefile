@@ -16,9 +16,9 @@ RTL       := rtl/orpin_sar.sv rtl/orpin_sar_cosim.sv
 LAYOUT    := $(BUILD)/layout/orpin_core.gds
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim netlists layout layout-png test signoff check top crossings crossing-runs clean
+.PHONY: all cosim netlists layout layout-png test signoff check top power crossings crossing-runs clean
 
-all: cosim
+all: cosim layout
 
 # ----------------------------------------------------------------------------
 # d_cosim library
@@ -71,7 +71,7 @@ layout-png: $(LAYOUT)
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: all layout
+signoff: all
 	$(SIGNOFF) run signoff/orpin_core.toml
 	$(SIGNOFF) run signoff/orpin.toml
 
@@ -80,6 +80,10 @@ check: test signoff
 # whole circuit with its logic at the typical corner
 top: all
 	$(SIGNOFF) sim signoff/orpin.toml top --corner tt
+
+# power-up orders, VDD ramps and recalibration at the typical corner
+power: all
+	$(SIGNOFF) sim signoff/orpin.toml power --corner tt
 
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI

@@ -1,5 +1,5 @@
 # ============================================================================
-# measure.py  Figures from the dc and top bench outputs
+# measure.py  Figures from the dc, top and power bench outputs
 # ============================================================================
 
 import argparse
@@ -108,9 +108,9 @@ def transfer(path):
 # Settled top-bench values
 # ----------------------------------------------------------------------------
 
-def settled(path):
-    errors = {label: [] for label in LABELS}
-    for number, tokens in read_lines(path):
+def read_settled(path, labels, lines=None):
+    errors = {label: [] for label in labels}
+    for number, tokens in read_lines(path) if lines is None else lines:
         if len(tokens) != 3:
             raise MeasureError(f"{path}: line {number}: {len(tokens)} fields, "
                                f"expected label, ix and iz")
@@ -120,14 +120,49 @@ def settled(path):
         ix, iz = (to_number(path, number, token) for token in tokens[1:])
         errors[label].append(abs(iz - ix))
 
-    missing = [label for label in LABELS if not errors[label]]
+    missing = [label for label in labels if not errors[label]]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)} lines")
+    return errors
 
+
+def settled(path):
+    errors = read_settled(path, LABELS)
     return {
         "offset_precal_ua": MICRO * max(errors["precal"]),
         "offset_ua":        MICRO * max(errors["offset"]),
         "convey_error_ua":  MICRO * max(errors["step"]),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Power-bench offsets
+# ----------------------------------------------------------------------------
+
+class Uncalibrated(Exception):
+    pass
+
+
+# The power bench states first whether its search ended as expected. Without
+# a search there is no offset to give, and the bench's own calibrated figure
+# carries the failure. It has no steps of Ix, so a step line is refused.
+def offset(path):
+    lines = read_lines(path)
+    number, tokens = lines[0]
+    if tokens not in (["calibrated", "0"], ["calibrated", "1"]):
+        raise MeasureError(f"{path}: line {number}: expected 'calibrated 0' "
+                           f"or 'calibrated 1' first")
+    if tokens[1] == "0":
+        if len(lines) > 1:
+            raise MeasureError(f"{path}: line {lines[1][0]}: values after "
+                               f"'calibrated 0'")
+        raise Uncalibrated(f"{path}: the search did not calibrate, so no "
+                           f"offset is given")
+
+    errors = read_settled(path, ("precal", "offset"), lines[1:])
+    return {
+        "offset_precal_ua": MICRO * max(errors["precal"]),
+        "offset_ua":        MICRO * max(errors["offset"]),
     }
 
 
@@ -147,14 +182,19 @@ def main(argv=None):
                                      parser_class=Parser)
     commands.add_parser("transfer").add_argument("file")
     commands.add_parser("settled").add_argument("file")
+    commands.add_parser("offset").add_argument("file")
 
     try:
         arguments = parser.parse_args(argv)
-        measure = transfer if arguments.command == "transfer" else settled
+        measure = {"transfer": transfer, "settled": settled,
+                   "offset": offset}[arguments.command]
         figures = measure(arguments.file)
     except MeasureError as error:
         print(f"orpin.measure: {error}", file=sys.stderr)
         return 1
+    except Uncalibrated as note:
+        print(f"orpin.measure: {note}", file=sys.stderr)
+        return 0
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
