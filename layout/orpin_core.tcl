@@ -158,14 +158,6 @@ proc row {name kind l w cx cy units spec order body} {
     }
 }
 
-# track of NET in row NAME carried out to x, where it drops or rises to a via
-proc tap {name net x {a 2} {b 3}} {
-    global rows
-    set y $rows($name,$net)
-    hwire metal2 $y $rows($name,x1) $x 0.5
-    via $x $y $a $b
-}
-
 # body track of row NAME tied to both sides of the ring around it
 proc tie {name net ringbox} {
     global rows
