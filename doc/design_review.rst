@@ -181,3 +181,55 @@ reading only. The table gives the findings that this release repairs.
        n-wells for xfolp, xrepp and the input pair, each with its own
        dummies, deep n-wells 6.3 um apart, the schematic's bodies kept.
      - LVS and DRC of the core's own configuration.
+
+3 Review of the r_z repair and the drawn core
+=============================================
+
+The repair of R10 added a second PMOS cascode on a new bias line to the top
+mirror, so it was reviewed in turn, together with the drawn core, by working
+cases through the extracted netlist. No finding is high or medium. R17 and
+R19 are open. Their figures are met with margin, and their fixes change the
+bias and the op-amp, which come with the next release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - ss_cold, 4.5 V, Y = 2.5 V, Ix = +100 uA, Z = 2.70 V: the top
+       mirror's xm2 keeps 0.11 V over its vdsat, against 0.2 V in the
+       plan, while xm4 idles with 1.08 V. VDD - pcas2 is two stacked VSG
+       and spans 2.48 to 3.07 V over the corners. Iz at +100 uA moves by
+       0.018 uA as Z goes from 2.4 to 3.0 V, so no row moves.
+     - low
+     - Open. pcas2 from a replica of the output leg, so that s4 sits a fixed
+       step below s2, and pcas lowered by about 0.1 V.
+     - dc and rz at the crossing corners (make crossings).
+   * - R18
+     - The crossing runs held no dc or rz bench, and no corner had slow
+       PMOS at -40 C and 5.5 V, where the output cascodes lose most to
+       impact ionisation (r_z 84.9 MOhm there, met but seen by no run).
+     - low
+     - dc and rz added to the crossing runs, and the crossing x_ss_cold_high
+       (ss, -40 C, 5.5 V).
+     - make crossings, doc/crossings.md.
+   * - R19
+     - Loop bench at ss_hot: the op-amp's unity gain lies at 6.9 to 7.1 MHz
+       extracted and 7.2 to 7.5 MHz on the schematic, against the plan's
+       10 MHz. Phase margin 70 to 73 deg, bandwidth row met.
+     - low
+     - Open. The budget line is to be restated from the simulated figure,
+       or the input pair's gm raised.
+     - loop bench at ss_hot.
+   * - R20
+     - The layout script defined the procedure tap twice, and the first
+       definition was never used.
+     - low
+     - The first definition was deleted. The GDS is unchanged (compared
+       shape for shape).
+     - reading the script.
