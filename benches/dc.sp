@@ -1,6 +1,6 @@
 orpin dc transfer: Iz against Ix at four Y voltages, code 32
 * ============================================================================
-* dc.sp  DC transfer of the conveyor at code 32
+* dc.sp  Static transfer of the conveyor at code 32
 * ============================================================================
 .include spice/orpin_analog.spice
 
@@ -13,7 +13,11 @@ vy      yset 0 2.1
 ry      yset y 1k
 vswitch yhold 0 2.1
 rsense  x yhold 20k
-isense  x yhold 0
+* A DC sweep needs gmin stepping at every point of the class-AB loop and took
+* 100 s a voltage, so Ix is ramped slowly instead, from -115 uA so that the
+* ramp is steady by -110 uA. At 0.2 uA/us the Z node's capacitance takes
+* under 3 nA, and the transfer agrees with the DC sweep within that.
+isense  x yhold pwl(0 -115u 10u -115u 1135u 110u)
 cx      x 0 1p
 
 * Z load
@@ -43,12 +47,17 @@ xloadgood good 0 0 vddl vddl good_in sky130_fd_sc_hd__buf_1
 
 .control
 save i(vzmeas)
+set sweeps = ( )
 foreach yvolts 1.8 2.1 2.4 2.5
   alter vy dc=$yvolts
   alter vswitch dc=$yvolts
-  dc isense -110u 110u 2.5u
+  tran 12.5u 1135u 35u 5u
+  linearize i(vzmeas)
+  let ix = -110u + (time - 35u) * 0.2
   let iz = i(vzmeas)
+  setscale ix
+  set sweeps = ( $sweeps {$curplot}.iz )
 end
-wrdata transfer.txt dc1.iz dc2.iz dc3.iz dc4.iz
+wrdata transfer.txt $sweeps
 .endc
 .end
