@@ -1,44 +1,58 @@
-orpin_bias power-good thresholds from a DC sweep of VDD up and down
+orpin_bias power-good thresholds from a slow VDD ramp up and down
 * ============================================================================
 * good.sp  Power-good rising and falling VDD thresholds
 * ============================================================================
 .csparam vddl_corner = {vddl}
 
-* supplies
-vsupply vdd  0 0
+* VDD sweeps 0 to 5.5 V and back at 10 mV/us. A .dc sweep cannot show the
+* hysteresis because every point of it falls back to gmin or source
+* stepping, which starts from zero and finds the rising branch again.
+vsupply vdd  0 pwl(0 0 550u 5.5 650u 5.5 1200u 0)
 vlogic  vddl 0 {vddl}
 
 xbias   vdd vddl 0 nbias pbias ncas pcas pcas2 ndac pdac good orpin_bias
 
-* nbias copy, drain held at vddl
-xcopy   drain nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9
-vmeter  vddl drain 0
+* consumer gates
+cnbias  nbias 0   2p
+cpbias  pbias vdd 3p
+cncas   ncas  0   3p
+cpcas   pcas  vdd 3p
+cpcas2  pcas2 vdd 2p
+cndac   ndac  0   15p
+cpdac   pdac  vdd 1p
+cgood   good  0   10f
 
-.save v(vdd) v(good) i(vmeter)
+.save v(vdd) v(good) v(xbias.lowb) v(xbias.low) v(xbias.timer)
 
 .control
-let half = vddl_corner / 2
+tran 100n 1200u 0 100n
 
-* Each point starts from the one before, so the two sweeps part where the
-* comparator has two states. Both ends lie outside that band.
-dc vsupply 0 5.5 5m
-let rise_v  = vecmax(v(vdd) * (v(good) lt half))
-let bias_ua = i(vmeter)[length(v(vdd)) - 1] * 1e6
-set rise = "$&rise_v"
-set bias = "$&bias_ua"
-
-dc vsupply 5.5 0 -5m
-let fall_v  = vecmax(v(vdd) * (v(good) lt half))
-let rise_v  = $rise
-let bias_ua = $bias
+* comparator output, last sample under half of VDD each way
+let half   = v(vdd) / 2
+let never  = 10
+let up     = time lt 600u
+let rise_v = vecmax(v(vdd) * (v(xbias.lowb) lt half) * up)
+let fall_v = vecmax(v(vdd) * (v(xbias.lowb) lt half) * (1 - up))
 let hysteresis_mv = (rise_v - fall_v) * 1e3
 
-* good low at the top of the sweep prints nothing
+* good itself, low below 2 V on the way up, high at the top, and low again
+* 0.1 V under the falling threshold
+let top     = v(vdd) gt 5.4
+let below   = (1 - up) * (v(vdd) lt fall_v - 0.1) * (v(vdd) gt fall_v - 0.2)
+let good_lo = vecmax(v(good) * up * (v(vdd) lt 2))
+let good_hi = vecmin(v(good) + never * (1 - top))
+let good_dn = vecmax(v(good) * below)
+
 if rise_v < 5.4
-  echo "rise_v = $&rise_v"
-  echo "fall_v = $&fall_v"
-  echo "hysteresis_mv = $&hysteresis_mv"
-  echo "bias_ua = $&bias_ua"
+  if good_lo < vddl_corner / 2
+    if good_hi > vddl_corner / 2
+      if good_dn < vddl_corner / 2
+        echo "rise_v = $&rise_v"
+        echo "fall_v = $&fall_v"
+        echo "hysteresis_mv = $&hysteresis_mv"
+      end
+    end
+  end
 end
 .endc
 .end

@@ -124,8 +124,13 @@ xpdac4   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 n
 * Power good
 * ----------------------------------------------------------------------------
 
-* vdd threshold, 3.8 V at tt, 3.5 V to 4.2 V over the corners
-xrsense  vdd     sense   vss           sky130_fd_pr__res_high_po    w=0.5 l=2130                                       $ 1.4 MOhm, 2 uA at the threshold
+* VDD threshold, with hysteresis. Once good is up, xhyst shorts xrhyst and
+* the sense current rises by a quarter, so low stays near vss while a trial
+* code pulls pdac down. xhyst takes its gate after the delay, not from clear,
+* so that it is off on every power-up while the DAC reference is still weak.
+xrhyst   vdd     sensetop vss          sky130_fd_pr__res_high_po    w=0.5 l=198                                        $ 0.26 MOhm, a fifth of the string
+xrsense  sensetop sense  vss           sky130_fd_pr__res_high_po    w=0.5 l=1783                                       $ 1.03 MOhm
+xhyst    sensetop late   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ on once good is up, a few kOhm against xrhyst
 xsense   sense   sense   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode
 xsensec  low     sense   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=1 as=1 pd=5 ps=5                   $ half of xsense, against 1 uA
 xsource1 low     pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four make 1 uA
@@ -192,6 +197,7 @@ cw_pdacm1  pdacm1  vss 2f
 cw_pdacm2  pdacm2  vss 2f
 cw_pdacm3  pdacm3  vss 2f
 cw_pdacm4  pdacm4  vss 2f
+cw_sensetop sensetop vss 2f
 cw_sense   sense   vss 2f
 cw_low     low     vss 2f
 cw_lowb    lowb    vss 2f
