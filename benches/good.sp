@@ -22,7 +22,7 @@ cndac   ndac  0   15p
 cpdac   pdac  vdd 1p
 cgood   good  0   10f
 
-.save v(vdd) v(good) v(xbias.lowb) v(xbias.low) v(xbias.timer)
+.save v(vdd) v(good) v(xbias.lowb)
 
 .control
 tran 100n 1200u 0 100n
