@@ -43,16 +43,15 @@ let good_lo = vecmax(v(good) * up * (v(vdd) lt 2))
 let good_hi = vecmin(v(good) + never * (1 - top))
 let good_dn = vecmax(v(good) * below)
 
-if rise_v < 5.4
-  if good_lo < vddl_corner / 2
-    if good_hi > vddl_corner / 2
-      if good_dn < vddl_corner / 2
-        echo "rise_v = $&rise_v"
-        echo "fall_v = $&fall_v"
-        echo "hysteresis_mv = $&hysteresis_mv"
-      end
-    end
-  end
+* a comparator that never trips, or a good that does not follow it, prints
+* nothing
+let ok = (rise_v lt 5.4) * (rise_v gt 2) * (fall_v gt 2)
+let ok = ok * (good_lo lt vddl_corner / 2) * (good_hi gt vddl_corner / 2)
+let ok = ok * (good_dn lt vddl_corner / 2)
+if ok > 0.5
+  echo "rise_v = $&rise_v"
+  echo "fall_v = $&fall_v"
+  echo "hysteresis_mv = $&hysteresis_mv"
 end
 .endc
 .end

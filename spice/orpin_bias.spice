@@ -124,12 +124,13 @@ xpdac4   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 n
 * Power good
 * ----------------------------------------------------------------------------
 
-* VDD threshold, with hysteresis. Once good is up, xhyst shorts xrhyst and
-* the sense current rises by a quarter, so low stays near vss while a trial
+* VDD threshold, 3.65 V at tt and 3.34 V to 4.03 V over the corners, with
+* 0.25 V to 0.33 V of hysteresis. Once good is up, xhyst shorts xrhyst and
+* the sense current rises by a ninth, so low stays near vss while a trial
 * code pulls pdac down. xhyst takes its gate after the delay, not from clear,
 * so that it is off on every power-up while the DAC reference is still weak.
-xrhyst   vdd     sensetop vss          sky130_fd_pr__res_high_po    w=0.5 l=198                                        $ 0.26 MOhm, a fifth of the string
-xrsense  sensetop sense  vss           sky130_fd_pr__res_high_po    w=0.5 l=1783                                       $ 1.03 MOhm
+xrhyst   vdd     sensetop vss          sky130_fd_pr__res_high_po    w=0.5 l=198                                        $ 0.13 MOhm, a tenth of the string
+xrsense  sensetop sense  vss           sky130_fd_pr__res_high_po    w=0.5 l=1783                                       $ 1.17 MOhm
 xhyst    sensetop late   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ on once good is up, a few kOhm against xrhyst
 xsense   sense   sense   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode
 xsensec  low     sense   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=1 as=1 pd=5 ps=5                   $ half of xsense, against 1 uA

@@ -135,18 +135,61 @@ of res_high_po alone moves by -14.8% and +13.8% at its corners, which takes
 a ratio of 1.34 out of the row's 1.35, so no vgs over this resistor can hold
 the row at the crossed corners. It is not mended.
 
-### 3.8 good falling during calibration at ss and -40 C with low passives (open)
+### 3.8 good falling during calibration at ss and -40 C with low passives
 
-A whole-circuit run outside `make crossings`
-(`signoff sim -j 1 corners/orpin_crossings.toml top --corner x_ss_cold_rc_low --samples 0`,
-2026-12-25) never ended its search. good rose at 46 us and fell at 58 us,
-rose again and fell again, so done never rose. The VDD threshold of the power
-good comparator is 4.44 V there (a DC sweep of orpin_bias alone), so at 4.5 V
-its node low sits at 1.4 V, between the rails. When a trial code pulls ZI to
-0.12 V, the DAC's sinks pull ndac down by 20 mV through their gate
-capacitance, pdac follows, and the comparator trips. The same run with ff
-transistors and high passives at 125 C met every row of the top bench. It is
-not mended.
+A whole-circuit run at ss, -40 C, VDD 4.5 V and low passives
+(`signoff sim -j 1 corners/orpin_crossings.toml top --corner x_ss_cold_rc_low --samples 0`)
+never ended its search. good rose at 46 us and fell at 58 us, rose again and
+fell again, so done never rose. The comparator's VDD threshold was 4.44 V
+there, so at 4.5 V its node low sat at 1.4 V, between the rails. When a
+trial code pulls ZI to 0.12 V, the DAC's sinks pull ndac down by 20 mV
+through their gate capacitance, pdac follows, and the comparator tripped.
+
+The sense string was shortened by 7% and split. A tenth of it (xrhyst) is
+shorted by xhyst once good is up, which gives 0.25 to 0.33 V of hysteresis.
+xhyst takes its gate from the delay's inverter (late) rather than from
+clear, so it is off on every power-up. Driven from clear, it was on at low
+VDD, where the sense current already beats the weak DAC reference, and good
+rose at 2.9 V at tt. A .dc sweep shows no hysteresis in this block, because
+every point falls back to gmin or source stepping, which starts from zero
+and lands on the rising branch. The good bench therefore ramps VDD from 0 to
+5.5 V and back at 10 mV/us and takes both thresholds from the comparator's
+output. It also requires good to be low below 2 V on the way up, high at
+5.5 V, and low 0.1 V under the falling threshold.
+
+The thresholds are given in the following table (`signoff sim signoff/orpin.toml good --corner C`,
+and `corners/orpin_crossings.toml` for the crossing corners). The column
+before is the same bench on the previous netlist, which had no hysteresis.
+
+| Corner | Rising before (V) | Rising (V) | Falling (V) | Margin under 4.5 V (V) |
+|---|---|---|---|---|
+| tt | 3.86 | 3.65 | 3.37 | 1.13 |
+| ss_cold | 4.27 | 4.03 | 3.71 | 0.79 |
+| ss_hot | 4.10 | 3.86 | 3.55 | 0.95 |
+| ff_cold | 3.61 | 3.42 | 3.17 | 1.33 |
+| ff_hot | 3.56 | 3.34 | 3.01 | 1.49 |
+| x_ss_cold | 4.34 | 4.09 | 3.78 | 0.72 |
+| x_ff_hot_low | 3.36 | 3.16 | 2.86 | 1.64 |
+| x_ss_cold_rc_low | 4.44 | 4.19 | 3.88 | 0.62 |
+| x_ff_hot_rc_high | 3.22 | 3.03 | 2.76 | 1.74 |
+| x_sf_cold | 3.19 | none | none | |
+
+The rows good_hold (falling threshold at most 4.0 V) and good_rise (rising
+threshold at most 4.25 V) hold them at the five corners. The startup bench
+gives good_delay_us of 10.2 to 64.3 us over the five corners, the least at
+ff_hot on the 100 us ramp. The top run at x_ss_cold_rc_low now raises good
+at 46.4 us and done at 73.5 us and meets every row of the top bench (offset
+0.150 uA, and 0.058 uA with 3.65 uA through the source). The top runs at tt
+and ss_cold (`signoff sim -j 1 signoff/orpin.toml top --corner C --samples 0`)
+raise good at 56.7 and 71.7 us, end the search 27.8 us later and meet every
+row, with offsets of 0.040 and 0.077 uA.
+
+At sf and -40 C (x_sf_cold) the DAC reference needs 2.95 V of VDD, above
+the new rising threshold, so the comparator never reads VDD as low. good
+there rises once the reference and the delay are up (startup bench,
+32.6 to 55.3 us after 4.2 V), but a slow fall of VDD is not seen by the
+comparator, and the good bench prints nothing at that corner. The old
+threshold sat only 0.24 V above that floor. This is open.
 
 ## 4 Benches
 
