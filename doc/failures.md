@@ -184,12 +184,15 @@ and ss_cold (`signoff sim -j 1 signoff/orpin.toml top --corner C --samples 0`)
 raise good at 56.7 and 71.7 us, end the search 27.8 us later and meet every
 row, with offsets of 0.040 and 0.077 uA.
 
+### 3.9 Power good at sf and -40 C (open)
+
 At sf and -40 C (x_sf_cold) the DAC reference needs 2.95 V of VDD, above
 the new rising threshold, so the comparator never reads VDD as low. good
 there rises once the reference and the delay are up (startup bench,
 32.6 to 55.3 us after 4.2 V), but a slow fall of VDD is not seen by the
-comparator, and the good bench prints nothing at that corner. The old
-threshold sat only 0.24 V above that floor. This is open.
+comparator, and the good bench prints nothing at that corner
+(`signoff sim corners/orpin_crossings.toml good --corner x_sf_cold`). The
+previous threshold sat only 0.24 V above that floor. It is not mended.
 
 ## 4 Benches
 
