@@ -1,0 +1,57 @@
+orpin_bias power-good thresholds from a slow VDD ramp up and down
+* ============================================================================
+* good.sp  Power-good rising and falling VDD thresholds
+* ============================================================================
+.csparam vddl_corner = {vddl}
+
+* VDD sweeps 0 to 5.5 V and back at 10 mV/us. A .dc sweep cannot show the
+* hysteresis because every point of it falls back to gmin or source
+* stepping, which starts from zero and finds the rising branch again.
+vsupply vdd  0 pwl(0 0 550u 5.5 650u 5.5 1200u 0)
+vlogic  vddl 0 {vddl}
+
+xbias   vdd vddl 0 nbias pbias ncas pcas pcas2 ndac pdac good orpin_bias
+
+* consumer gates
+cnbias  nbias 0   2p
+cpbias  pbias vdd 3p
+cncas   ncas  0   3p
+cpcas   pcas  vdd 3p
+cpcas2  pcas2 vdd 2p
+cndac   ndac  0   15p
+cpdac   pdac  vdd 1p
+cgood   good  0   10f
+
+.save v(vdd) v(good) v(xbias.lowb)
+
+.control
+tran 100n 1200u 0 100n
+
+* comparator output, last sample under half of VDD each way
+let half   = v(vdd) / 2
+let never  = 10
+let up     = time lt 600u
+let rise_v = vecmax(v(vdd) * (v(xbias.lowb) lt half) * up)
+let fall_v = vecmax(v(vdd) * (v(xbias.lowb) lt half) * (1 - up))
+let hysteresis_mv = (rise_v - fall_v) * 1e3
+
+* good itself, low below 2 V on the way up, high at the top, and low again
+* 0.1 V under the falling threshold
+let top     = v(vdd) gt 5.4
+let below   = (1 - up) * (v(vdd) lt fall_v - 0.1) * (v(vdd) gt fall_v - 0.2)
+let good_lo = vecmax(v(good) * up * (v(vdd) lt 2))
+let good_hi = vecmin(v(good) + never * (1 - top))
+let good_dn = vecmax(v(good) * below)
+
+* a comparator that never trips, or a good that does not follow it, prints
+* nothing
+let ok = (rise_v lt 5.4) * (rise_v gt 2) * (fall_v gt 2)
+let ok = ok * (good_lo lt vddl_corner / 2) * (good_hi gt vddl_corner / 2)
+let ok = ok * (good_dn lt vddl_corner / 2)
+if ok > 0.5
+  echo "rise_v = $&rise_v"
+  echo "fall_v = $&fall_v"
+  echo "hysteresis_mv = $&hysteresis_mv"
+end
+.endc
+.end
