@@ -94,7 +94,7 @@ CROSS_CONFIG := corners/orpin_crossings.toml
 CROSS_MAIN   := x_ss_cold x_ff_hot_low x_ss_cold_rc_low x_ff_hot_rc_high x_ss_cold_high
 CROSS_RUNS   := $(foreach bench,dc loop ac rz startup dac tgate,\
                     $(foreach corner,$(CROSS_MAIN),$(bench).$(corner))) \
-                $(foreach bench,comparator level_shifter,\
+                $(foreach bench,comparator level_shifter good,\
                     $(foreach corner,$(CROSS_MAIN) x_sf_cold,$(bench).$(corner))) \
                 top.x_ff_hot_low top.x_sf_cold
 
