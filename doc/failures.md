@@ -206,3 +206,4 @@ here because each one hid or faked a result for a while.
 | top | the large-offset case first took its offset against Ix rather than the current the search saw | offset written as the X current less the current during calibration |
 | power | a case whose search never ran wrote no offsets, so the post step failed and voided the run, and calibrated = 0 was never judged | the deck writes its calibrated flag first, and orpin.measure gives no offset, without failing, after `calibrated 0` |
 | power | good's rise was read from 0 where good followed VDDL up, or was already high when VDDL settled, and printed as 0 us | good is read only after VDDL has settled, and is given that time when it is already high |
+| dc | every point of the DC sweep needed gmin stepping in the class-AB loop, 100 s for one Y at tt on the extracted core and about 7 minutes a corner, and the same happened in the schematic | Ix ramps at 0.2 uA/us in a transient; the transfer agrees with the DC sweep within 3 nA at tt (gain error 0.0059 against 0.0070 %, INL 1.3 against 1.8 nA), and the bench takes 23 s |
