@@ -143,8 +143,11 @@ def main(argv):
 
     out.append("## 2 Runs")
     out.append("")
+    nonzero = sum(1 for line in runs_table if line.split("|")[3].strip() not in ("0", ""))
     out.append(f"Each run is listed in the next table with the exit status of `signoff sim`, "
-               f"which is 1 when a row is missed. Of {len(runs)} runs, {failed} failed.")
+               f"which is 1 when a row is missed or not measured. Of {len(runs)} runs, "
+               f"{nonzero} exited non-zero, and {failed} gave no row lines at all "
+               "(Run column: failed).")
     out.append("")
     out.append("| Bench | Corner | Exit status | Rows met | Rows missed | Run |")
     out.append("|---|---|---|---|---|---|")

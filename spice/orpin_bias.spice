@@ -22,12 +22,15 @@ xrbeta   source  vss     vss           sky130_fd_pr__res_high_po    w=1 l=58    
 
 * mirror into nbias
 xmirror  mirror  pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ matches xpbias
-xmirrorc dropn   pcasin  mirror  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ cascode, fixes the drain of xmirror as vdd moves
+xmirrorc dropn   pcasin  mirror  mirror sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                $ cascode in its own n-well on its source, fixes the drain of xmirror as vdd moves
 xdropn   dropn   dropn   nbias   vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode, takes a vgs off xmirrorc
 
 * Impact ionization in the ss models adds several percent of drain current
 * to a PMOS with more than 2 V across it, and the loop multiplies that error.
-* The diodes xdrop and xdropn keep both cascodes below 2.5 V at 5.5 V.
+* The diodes xdrop and xdropn keep both cascodes below 2.5 V at 5.5 V. With
+* its n-well on vdd, xmirrorc still moved the current 12 % from 4.4 to 5.6 V
+* at ss and -40 C; with the n-well on its source (mirror), the body current
+* returns through xmirror and the move is 0.25 %.
 
 * cascode gates of the loop, 1.2 uA each
 xncasinf ncasin  pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 nf=1 ad=4 as=4 pd=17 ps=17                $ one eighth of xpbias; long, for low output conductance

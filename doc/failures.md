@@ -100,8 +100,8 @@ cascode (xdrop, xdropn) now keeps both below 2.5 V at 5.5 V.
 
 The settled bias current spread too widely over the corners for the DAC
 reference and the comparator's budget. The beta multiplier's ratio was raised
-to 16 to 1. The settled current is now 5.83 to 17.87 uA over the corners
-(startup bench, row bias_current).
+to 16 to 1. The settled current was then 5.83 to 17.87 uA over the corners
+(startup bench, row bias_current; 3.10 gives the figures after the next change).
 
 ### 3.4 Start-up pull-up too strong at -40 C
 
@@ -193,6 +193,25 @@ there rises once the reference and the delay are up (startup bench,
 comparator, and the good bench prints nothing at that corner
 (`signoff sim corners/orpin_crossings.toml good --corner x_sf_cold`). The
 previous threshold sat only 0.24 V above that floor. It is not mended.
+
+### 3.10 Start-up settling at ss, -40 C and 5.5 V
+
+The crossing corner x_ss_cold_high (ss, -40 C, VDD 5.5 V) gave a start-up
+settling time of 16.75 us on the 100 us ramp, against 10 us
+(`signoff sim -j 1 corners/orpin_crossings.toml startup --corner x_ss_cold_high`).
+The row counts from VDD at 4.5 V, and the ramp goes on to 5.5 V for another
+18 us; the bias current followed it. A DC sweep of orpin_bias alone from
+4.4 to 5.6 V at ss and -40 C moved the current from 7.13 to 7.97 uA (12 %).
+Tying the body of the NMOS cascode xbetac to its source changed nothing;
+tying the n-well of the PMOS cascode xmirrorc to its source (mirror) brought
+the move down to 7.204 to 7.222 uA (0.25 %): its impact-ionisation current
+had gone to vdd through its well, and now returns through xmirror, so the
+loop no longer sees it. A second diode in series with each cascode, tried
+first, flattened the current as well but left xbetac 0.23 V of drain at
+4.5 V, and was dropped. The same sweep at tt, 27 C moved 0.14 % and at ff,
+125 C 0.16 %; the settled current rose by 2.5 % at tt (9.69 to 9.92 uA).
+The startup bench now settles in 2.23 us at x_ss_cold_high, and in 1.84 to
+3.32 us over the five corners, with bias_current 5.81 to 18.33 uA.
 
 ## 4 Benches
 
