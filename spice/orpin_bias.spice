@@ -80,8 +80,13 @@ xvgsfol  vgsdrn  vgsgate vgstop  vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 xrvgs    vgstop  vss     vss           sky130_fd_pr__res_high_po    w=0.5 l=474                                        $ 320 kOhm, 3 uA at tt
 xvgsload vgsdrn  vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ turns the 3 uA around
 xvgsout  vgsoutc vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ matches xvgsload
-xvgsoutc dropd   pcasin  vgsoutc vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ cascode
+xvgsoutc dropd   pcasin  vgsoutc vgsoutc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                 $ cascode in its own n-well on its source, see below
 xdropd   dropd   dropd   ndac    vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode, takes a vgs off xvgsoutc
+
+* xvgsoutc has up to 2.8 V across it at 5.5 V. With its n-well on vdd, its
+* impact-ionisation current at ss and -40 C raised the DAC's LSB by 5 % from
+* 4.5 to 5.5 V; with the n-well on its source it returns through xvgsout,
+* and the LSB moves 0.3 %.
 
 * ndac, twelve DAC units at 3 uA
 xndac1a  ndacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half

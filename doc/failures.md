@@ -127,13 +127,14 @@ rises 14.3 to 64.3 us after VDD passes 4.2 V (startup bench).
 The DAC's unit current is a vgs over a res_high_po resistor, and over the
 five corners the kit pairs slow transistors with high resistors, which
 offsets the larger vgs. Crossed, that pairing is lost. `make crossings` of
-2026-12-25 (doc/crossings.md) gave an LSB of 0.344 uA with ss transistors
-and low passives at -40 C and 0.180 uA with ff transistors and high passives
-at 125 C, against 0.2125 to 0.2875 uA, and a half span of 6.62 uA (ff, 125 C,
-4.5 V, typical passives) and 5.58 uA, against 6.8 uA. The sheet resistance
-of res_high_po alone moves by -14.8% and +13.8% at its corners, which takes
-a ratio of 1.34 out of the row's 1.35, so no vgs over this resistor can hold
-the row at the crossed corners. It is not mended.
+2026-12-25 on commit f26e64d (doc/crossings.md) gave an LSB of 0.345 uA
+with ss transistors and low passives at -40 C, 0.180 uA with ff transistors
+and high passives at 125 C, and 0.301 uA at ss, -40 C, VDD 5.5 V and
+typical passives, against 0.2125 to 0.2875 uA, and a half span of 6.64 uA
+(ff, 125 C, 4.5 V, typical passives) and 5.59 uA, against 6.8 uA. The sheet
+resistance of res_high_po alone moves by -14.8% and +13.8% at its corners,
+which takes a ratio of 1.34 out of the row's 1.35, so no vgs over this
+resistor can hold the row at the crossed corners. It is not mended.
 
 ### 3.8 good falling during calibration at ss and -40 C with low passives
 
@@ -212,6 +213,23 @@ first, flattened the current as well but left xbetac 0.23 V of drain at
 125 C 0.16 %; the settled current rose by 2.5 % at tt (9.69 to 9.92 uA).
 The startup bench now settles in 2.23 us at x_ss_cold_high, and in 1.84 to
 3.32 us over the five corners, with bias_current 5.81 to 18.33 uA.
+
+### 3.11 DAC reference moving with VDD at ss and -40 C
+
+The crossings run after 3.10 (doc/crossings.md of commit f26e64d) gave an
+LSB of 0.301 uA at ss, -40 C, VDD 5.5 V and typical passives, against 0.2875
+uA, where the same corner at 4.5 V gave 0.286 uA. A DC sweep of orpin_bias
+with a copy of one DAC unit on ndac moved its current by 5.3 % from 4.5 to
+5.5 V at ss and -40 C. The cause is the one of 3.10, in the PMOS cascode of
+the reference's output, xvgsoutc, which has up to 2.8 V across it. Its
+n-well is now on its source (vgsoutc), and the sweep moves 0.3 %. Putting
+the follower xvgsfol's body on its source, tried in the same sweep, raised
+the current by 0.7 % and did not flatten it, and was not kept. The dac bench
+now gives an LSB of 0.2865 uA at that corner
+(`signoff sim -j 1 corners/orpin_crossings.toml dac --corner x_ss_cold_high`),
+and 0.2320 to 0.2811 uA over the five corners
+(`signoff sim -j 1 signoff/orpin.toml dac --corner C`). The crossed-passive
+misses of 3.7 stay: 0.345 uA and 0.1815 uA.
 
 ## 4 Benches
 
