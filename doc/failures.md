@@ -127,11 +127,12 @@ rises 14.3 to 64.3 us after VDD passes 4.2 V (startup bench).
 The DAC's unit current is a vgs over a res_high_po resistor, and over the
 five corners the kit pairs slow transistors with high resistors, which
 offsets the larger vgs. Crossed, that pairing is lost. `make crossings` of
-2026-12-25 on commit f26e64d (doc/crossings.md) gave an LSB of 0.345 uA
-with ss transistors and low passives at -40 C, 0.180 uA with ff transistors
-and high passives at 125 C, and 0.301 uA at ss, -40 C, VDD 5.5 V and
-typical passives, against 0.2125 to 0.2875 uA, and a half span of 6.64 uA
-(ff, 125 C, 4.5 V, typical passives) and 5.59 uA, against 6.8 uA. The sheet
+2026-12-25 on commit afb5793 (doc/crossings.md) gave an LSB of 0.345 uA
+with ss transistors and low passives at -40 C and 0.182 uA with ff
+transistors and high passives at 125 C, against 0.2125 to 0.2875 uA, and a
+half span of 6.68 uA (ff, 125 C, 4.5 V, typical passives) and 5.63 uA,
+against 6.8 uA. (The run before, on commit f26e64d, also missed the LSB at
+ss, -40 C and 5.5 V; 3.11 mends that.) The sheet
 resistance of res_high_po alone moves by -14.8% and +13.8% at its corners,
 which takes a ratio of 1.34 out of the row's 1.35, so no vgs over this
 resistor can hold the row at the crossed corners. It is not mended.
@@ -229,7 +230,8 @@ now gives an LSB of 0.2865 uA at that corner
 (`signoff sim -j 1 corners/orpin_crossings.toml dac --corner x_ss_cold_high`),
 and 0.2320 to 0.2811 uA over the five corners
 (`signoff sim -j 1 signoff/orpin.toml dac --corner C`). The crossed-passive
-misses of 3.7 stay: 0.345 uA and 0.1815 uA.
+misses of 3.7 stay (0.345 uA and 0.182 uA in the crossings run on
+commit afb5793).
 
 ## 4 Benches
 
