@@ -160,7 +160,9 @@ output. It also requires good to be low below 2 V on the way up, high at
 5.5 V, and low 0.1 V under the falling threshold.
 
 The thresholds are given in the following table (`signoff sim signoff/orpin.toml good --corner C`,
-and `corners/orpin_crossings.toml` for the crossing corners). The column
+and `corners/orpin_crossings.toml` for the crossing corners), from runs on
+the netlist of that change, before 3.10 and 3.11; doc/crossings.md gives the
+crossing corners' figures after them. The column
 before is the same bench on the previous netlist, which had no hysteresis.
 
 | Corner | Rising before (V) | Rising (V) | Falling (V) | Margin under 4.5 V (V) |
