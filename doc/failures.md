@@ -248,3 +248,4 @@ here because each one hid or faked a result for a while.
 | power | a case whose search never ran wrote no offsets, so the post step failed and voided the run, and calibrated = 0 was never judged | the deck writes its calibrated flag first, and orpin.measure gives no offset, without failing, after `calibrated 0` |
 | power | good's rise was read from 0 where good followed VDDL up, or was already high when VDDL settled, and printed as 0 us | good is read only after VDDL has settled, and is given that time when it is already high |
 | dc | every point of the DC sweep needed gmin stepping in the class-AB loop, 100 s for one Y at tt on the extracted core and about 7 minutes a corner, and the same happened in the schematic | Ix ramps at 0.2 uA/us in a transient; the transfer agrees with the DC sweep within 3 nA at tt (gain error 0.0059 against 0.0070 %, INL 1.3 against 1.8 nA), and the bench takes 23 s |
+| good | the ramp always went to 5.5 V and never used the corner's VDD, so `signoff run` of the CI run on commit 85f1daa ended in an error on good_hold and good_rise | VDD ramps to the corner's supply, holds 100 us, and good must be high over the last 10 us of the hold; thresholds after the fix, `signoff sim signoff/orpin.toml good --corner C`: rising 3.34 to 4.04 V, falling 3.01 to 3.73 V |
