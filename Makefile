@@ -71,7 +71,10 @@ layout-png: $(LAYOUT)
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
+# the open items are printed first, so that the verdict stays the last line
 signoff: all
+	@echo "open items, signoff/pending:"
+	@grep -v -e '^#' -e '^$$' signoff/pending
 	$(SIGNOFF) run signoff/orpin_core.toml
 	$(SIGNOFF) run signoff/orpin.toml
 

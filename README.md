@@ -40,53 +40,74 @@ The blocks and the signals between them are shown below.
 ## 2 Results
 
 The table gives every row of the specification and every row of the project's
-own with its worst figure. All figures come from the schematic netlists, with
-no layout extracted, and all were made by the `signoff run signoff/orpin.toml`
-that `.ci/run` made on a fresh clone of commit af2bf18 on 2026-12-24 (the
-whole sign-off took 290 s), over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
-Mismatch rows use eight fixed-seed samples at tt. The specification holds
-current_gain, nonlinearity, bandwidth and input_resistance on the extracted
-transistors, so those four stay to be shown again once the core is drawn.
-The last line of that run
-was SIGNOFF OPEN, because the model, the logic bench and the flow of the
-search logic are not built yet. Those rows are listed in signoff/pending.
+own with its worst figure. All were made by the `signoff run` of
+signoff/orpin_core.toml and signoff/orpin.toml that `.ci/run` made on a fresh
+clone of commit ccb3a52 on 2026-12-25, over the corners tt, ss_cold, ss_hot,
+ff_cold and ff_hot; the whole of `.ci/run` (tests, the core's GDS and both
+sign-off runs) took 9 min 22 s of wall-clock time on 8 cores. Mismatch rows
+use eight fixed-seed samples at tt. In every bench of signoff/orpin.toml the
+core is the netlist that Magic extracts from its GDS, with wiring
+capacitance, and the other blocks are schematics with junction areas and
+estimated wire loads; the Source column says which one a row is judged on.
+The run of orpin_core.toml ended SIGNOFF PASS and the run of orpin.toml
+SIGNOFF OPEN, because the model, the logic bench and the flow of the search
+logic are not built yet. Those rows, and the rows missed at the crossing
+corners (doc/crossings.md), are listed in signoff/pending, which `make check`
+prints before the sign-off runs.
 
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| current_gain | at most 3 % | 0.054 % | ff_cold | dc |
-| nonlinearity | at most 2 uA | 0.017 uA | ff_hot | dc |
-| offset | at most 0.5 uA | 0.108 uA | ff_hot | top |
-| offset_mismatch | at most 0.5 uA | 0.114 uA | tt, sample 5 of 8 | top |
-| offset_before_calibration (stretch) | printed | 0.058 to 0.194 uA | over the corners | top |
-| bandwidth | at least 5 MHz | 31.7 MHz | ss_hot | ac |
-| input_resistance | at most 50 ohm | 27.1 ohm | ss_cold | ac |
-| output_noise | at most 20 nA | 8.68 nA | ff_hot | noise |
-| supply_current | at most 500 uA | 194.1 uA | tt | top |
-| function_typical | at most 6 uA | 0.055 uA | tt | top |
-| function | at most 6 uA | 0.146 uA | ff_hot | top |
-| stability | at least 45 deg | 70.2 deg | ff_hot | loop |
-| startup | at most 10 us | 3.31 us | ss_hot | startup |
-| model_agreement | at most 0.6 uA | not built | | model |
-| calibration_yield (stretch) | at least 99 % | not built | | model |
-| dynamic_range (stretch) | at least 74 dB | not built | | model |
-| logic_bench, logic_reset | 0 | not built | | logic |
-| setup_slack, hold_slack, route_violations | 0 | not built | | flow |
-| dac_lsb | 0.2125 to 0.2875 uA | 0.230 to 0.279 uA | ss_hot, ff_cold | dac |
-| dac_span | at least 6.8 uA | 7.12 uA | ss_hot | dac |
-| dac_carry | within 0.06 uA | 0.0004 uA | ss_cold | dac |
-| dac_carry_mismatch | within 0.06 uA at 3 sigma | -0.028 uA | tt, 8 samples | dac |
-| dac_zi_shift | at most 0.03 uA | 0.0094 uA | ff_cold | dac |
-| comparator_decision | at most 330 ns | 3.67 ns | ss_hot | comparator |
-| vref_source | at most 15 kOhm | 14.3 kOhm | ss_hot | comparator |
-| bias_current | 5 to 20 uA | 5.83 to 17.87 uA | ss_cold, ff_hot | startup |
-| tgate_load | at most 1000 ohm | 870 ohm | ss_hot | tgate |
-| tgate_cap | at most 5000 ohm | 814 ohm | ss_hot | tgate |
-| offset_large | at most 0.5 uA | 0.090 uA | tt, 3.65 uA during calibration | top |
+| Row | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| current_gain | at most 3 % | 0.0309 % | ss_hot | dc | extracted core |
+| nonlinearity | at most 2 uA | 0.0148 uA | ss_hot | dc | extracted core |
+| offset | at most 0.5 uA | 0.130 uA | ff_hot | top | extracted core, whole circuit |
+| offset_mismatch | at most 0.5 uA | 0.110 uA | tt, sample 5 of 8 | top | extracted core, whole circuit |
+| offset_before_calibration (stretch) | printed | 0.065 to 0.195 uA | over the corners | top | extracted core, whole circuit |
+| bandwidth | at least 5 MHz | 14.5 MHz | ss_hot | ac | extracted core |
+| input_resistance | at most 50 ohm | 28.6 ohm | ss_cold | ac | extracted core |
+| output_noise | at most 20 nA | 8.20 nA | ff_hot | noise | extracted core |
+| supply_current | at most 500 uA | 206.7 uA | tt | top | extracted core, whole circuit |
+| function_typical | at most 6 uA | 0.045 uA | tt | top | extracted core, whole circuit |
+| function | at most 6 uA | 0.133 uA | ff_hot | top | extracted core, whole circuit |
+| stability | at least 45 deg | 66.2 deg | ff_hot | loop | extracted core |
+| startup | at most 10 us | 3.34 us | ss_hot | startup | schematic (orpin_bias) |
+| model_agreement | at most 0.6 uA | not built | | model | |
+| calibration_yield (stretch) | at least 99 % | not built | | model | |
+| dynamic_range (stretch) | at least 74 dB | not built | | model | |
+| logic_bench, logic_reset | 0 | not built | | logic | |
+| setup_slack, hold_slack, route_violations | 0 | not built | | flow | |
+| core_gain | at most 0.5 % | 0.0144 % | ff_hot | core | extracted core alone, ideal bias |
+| rz_output | at least 50 MOhm | 99.4 MOhm | ff_hot | rz | extracted core |
+| dac_lsb | 0.2125 to 0.2875 uA | 0.232 to 0.281 uA | ss_hot, ff_cold | dac | schematic (orpin_dac, orpin_bias) |
+| dac_span | at least 6.8 uA | 7.19 uA | ss_hot | dac | schematic |
+| dac_carry | within 0.06 uA | 0.0003 uA | ss_cold | dac | schematic |
+| dac_carry_mismatch | within 0.06 uA at 3 sigma | 0.025 uA | tt, 8 samples | dac | schematic |
+| dac_zi_shift | at most 0.03 uA | 0.0092 uA | ff_cold | dac | schematic |
+| comparator_decision | at most 330 ns | 3.67 ns | ss_hot | comparator | schematic |
+| vref_source | at most 15 kOhm | 14.3 kOhm | ss_hot | comparator | schematic |
+| bias_current | 5 to 20 uA | 5.81 to 18.33 uA | ss_cold, ff_hot | startup | schematic |
+| good_hold | falling threshold at most 4.0 V | 3.73 V | ss_cold | good | schematic |
+| good_rise | rising threshold at most 4.25 V | 4.04 V | ss_cold | good | schematic |
+| tgate_load | at most 1000 ohm | 870 ohm | ss_hot | tgate | schematic |
+| tgate_cap | at most 5000 ohm | 814 ohm | ss_hot | tgate | schematic |
+| level_shifter_rails | at most 100 mV | 0.017 mV | ff_cold | level_shifter | schematic |
+| level_shifter_rise | at most 20 ns | 1.30 ns | ss_hot | level_shifter | schematic |
+| level_shifter_fall | at most 20 ns | 1.70 ns | ss_hot | level_shifter | schematic |
+| offset_large | at most 0.5 uA | 0.058 uA | tt, 3.65 uA during calibration | top | extracted core, whole circuit |
+| power_up_offset | at most 0.5 uA | 0.130 uA | ff_hot, VDDL first, 1 us ramp | power | extracted core, whole circuit |
+| power_up_search | search ends (1) | 1 in all 8 cases | tt and ff_hot | power | extracted core, whole circuit |
+| recalibration_offset | at most 0.5 uA | 0.130 uA | ff_hot | power | extracted core, whole circuit |
+| recalibration_search | search ends again (1) | 1 in both cases | tt and ff_hot | power | extracted core, whole circuit |
+
+The sign-off labels offset_before_calibration "measured on the schematic",
+because that stretch row names no cell; its bench, top, runs the extracted
+core like the other rows of the top bench. Both planted faults were caught
+in the same run: bias_kick_gate by bias_current (1.7e-6 uA at ss_cold), and
+layout_mirror_column by LVS of the core.
 
 One top run at tt, pinned to one core, took 50 s of wall-clock time
-(`taskset -c 3 ngspice -b` on the deck that `make top` wrote, 2026-12-24).
-In the top run at tt of that same sign-off run the search took 27.8 us from
-good to done.
+(`taskset -c 3 ngspice -b` on the deck that `make top` wrote, 2026-12-24,
+with the core as a schematic). In the top run at tt of the CI run on commit
+af2bf18 the search took 27.8 us from good to done.
 
 Two parts differ from the plan. The DAC reference is a VGS/R current alone,
 because its sum with the beta-multiplier current spread more widely over the
@@ -153,18 +174,21 @@ ends in a dummy finger on its well's net.
 ![orpin_core layout](doc/orpin_core_layout.png)
 
 The picture is generated from the GDS by `make layout-png`. The figures of the
-drawn core are given in the next table. They come from runs on commit ec3b848,
-outside CI: `signoff run signoff/orpin_core.toml` (SIGNOFF PASS) and
-`signoff sim signoff/orpin.toml` for ac at ss_hot and dc at tt, both on the
-extracted core with the other blocks as schematics.
+drawn core are given in the next table, from the CI run on commit ccb3a52
+(Section 2).
 
-| Figure | Drawn core | Schematic | Source |
-|---|---|---|---|
-| area | 20,314 um2 | | lvs, CELL.area_um2 |
-| DRC errors, KLayout deck and Magic full rules | 0 | | drc |
-| LVS | match | | lvs |
-| gain error of the core alone, worst corner (ff_hot) | 0.0144 % (limit 0.5 %) | | core |
-| bandwidth, ss_hot | 14.3 MHz | 15.2 MHz | ac |
-| input resistance at 100 kHz, ss_hot | 21.6 ohm | 20.5 ohm | ac |
-| gain error, tt | 0.0070 % | 0.0069 % | dc |
-| INL, tt | 0.0018 uA | 0.0019 uA | dc |
+| Figure | Drawn core | Check |
+|---|---|---|
+| area | 20,314 um2 | lvs, orpin_core.area_um2 |
+| wiring capacitance extracted | 2,450 fF, no resistors | pex |
+| DRC errors | 0 | drc |
+| LVS | match, 24 devices and 11 ports | lvs |
+| gain error of the core alone, worst corner (ff_hot) | 0.0144 % (limit 0.5 %) | core_gain |
+
+Runs outside CI on commit ec3b848 (`signoff sim signoff/orpin.toml ac
+--corner ss_hot`, with orpin_core once extracted and once as its schematic)
+compared the two: bandwidth 14.3 MHz extracted against 15.2 MHz on the
+schematic, and input resistance at 100 kHz 21.6 ohm against 20.5 ohm. The
+dc bench ramps Ix slowly in a transient rather than sweeping it, because
+every point of a DC sweep needed gmin stepping in the class-AB loop; it took
+23 s at tt on the extracted core (orpin design failures, Section 4).
