@@ -95,9 +95,9 @@ power: all
 CROSS        := $(BUILD)/crossings
 CROSS_CONFIG := corners/orpin_crossings.toml
 CROSS_MAIN   := x_ss_cold x_ff_hot_low x_ss_cold_rc_low x_ff_hot_rc_high x_ss_cold_high
-CROSS_RUNS   := $(foreach bench,dc loop ac rz startup dac tgate,\
+CROSS_RUNS   := $(foreach bench,dc loop ac rz tgate,\
                     $(foreach corner,$(CROSS_MAIN),$(bench).$(corner))) \
-                $(foreach bench,comparator level_shifter good,\
+                $(foreach bench,startup dac comparator level_shifter good,\
                     $(foreach corner,$(CROSS_MAIN) x_sf_cold,$(bench).$(corner))) \
                 top.x_ff_hot_low top.x_sf_cold
 

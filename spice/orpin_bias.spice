@@ -16,21 +16,20 @@ xbeta1   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=
 xbeta2   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=8 as=8 pd=33 ps=33                $ four times xnbias, one of four
 xbeta3   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=8 as=8 pd=33 ps=33                $ four times xnbias, one of four
 xbeta4   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=8 as=8 pd=33 ps=33                $ four times xnbias, one of four
-xbetac   drop    ncasin  beta    vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=8 as=8 pd=33 ps=33                $ cascode, fixes the drain of xbeta as vdd moves
-xdrop    drop    drop    pbias   pbias sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ diode in its own well, takes a vsg off xbetac
+xbetac   pbias   ncasin  beta    beta  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=8 as=8 pd=33 ps=33                $ cascode in an isolated p-well on its source, fixes the drain of xbeta as vdd moves
 xrbeta   source  vss     vss           sky130_fd_pr__res_high_po    w=1 l=58                                           $ 19 kOhm, 9.7 uA at tt
 
 * mirror into nbias
 xmirror  mirror  pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ matches xpbias
-xmirrorc dropn   pcasin  mirror  mirror sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                $ cascode in its own n-well on its source, fixes the drain of xmirror as vdd moves
-xdropn   dropn   dropn   nbias   vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode, takes a vgs off xmirrorc
+xmirrorc nbias   pcasin  mirror  mirror sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                $ cascode in its own n-well on its source, fixes the drain of xmirror as vdd moves
 
 * Impact ionization in the ss models adds several percent of drain current
-* to a PMOS with more than 2 V across it, and the loop multiplies that error.
-* The diodes xdrop and xdropn keep both cascodes below 2.5 V at 5.5 V. With
-* its n-well on vdd, xmirrorc still moved the current 12 % from 4.4 to 5.6 V
-* at ss and -40 C; with the n-well on its source (mirror), the body current
-* returns through xmirror and the move is 0.25 %.
+* to a cascode with more than 2 V across it, and the loop multiplies that
+* error. Each cascode's body sits on its own source (xbetac in an isolated
+* p-well over deep n-well, xmirrorc in an n-well of its own), so its body
+* current returns through the device under it and the loop does not see it:
+* the current moves 0.1 % from 4.4 to 5.6 V at ss and -40 C. No diode in
+* series takes headroom, and the loop runs from 1.8 V at every corner.
 
 * cascode gates of the loop, 1.2 uA each
 xncasinf ncasin  pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 nf=1 ad=4 as=4 pd=17 ps=17                $ one eighth of xpbias; long, for low output conductance
@@ -80,13 +79,12 @@ xvgsfol  vgsdrn  vgsgate vgstop  vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 xrvgs    vgstop  vss     vss           sky130_fd_pr__res_high_po    w=0.5 l=474                                        $ 320 kOhm, 3 uA at tt
 xvgsload vgsdrn  vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ turns the 3 uA around
 xvgsout  vgsoutc vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ matches xvgsload
-xvgsoutc dropd   pcasin  vgsoutc vgsoutc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                 $ cascode in its own n-well on its source, see below
-xdropd   dropd   dropd   ndac    vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode, takes a vgs off xvgsoutc
+xvgsoutc ndac    pcasin  vgsoutc vgsoutc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                 $ cascode in its own n-well on its source, see below
 
-* xvgsoutc has up to 2.8 V across it at 5.5 V. With its n-well on vdd, its
-* impact-ionisation current at ss and -40 C raised the DAC's LSB by 5 % from
-* 4.5 to 5.5 V; with the n-well on its source it returns through xvgsout,
-* and the LSB moves 0.3 %.
+* xvgsoutc has up to 4 V across it at 5.5 V. Its n-well on its source
+* returns its impact-ionisation current through xvgsout, so the LSB moves
+* 0.4 % from 4.4 to 5.6 V at ss and -40 C, and with no diode under it the
+* reference is up from 2.4 V at sf and -40 C.
 
 * ndac, twelve DAC units at 3 uA
 xndac1a  ndacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
@@ -151,6 +149,7 @@ xlowinvp lowb    low     vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 n
 xclearn  clear   lowb    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ buffer
 xclearp  clear   lowb    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ buffer
 
+
 * delay, a quarter unit into 2.9 pF
 xtimer1  timer1  pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
 xtimer2  timer2  pdac    timer1  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
@@ -175,10 +174,8 @@ xoutp    good    goodb   vddl    vddl  sky130_fd_pr__pfet_01v8      w=0.84 l=0.1
 
 * wire loads, estimated
 cw_mirror  mirror  vss 2f
-cw_dropn   dropn   vss 2f
 cw_beta    beta    vss 2f
 cw_source  source  vss 2f
-cw_drop    drop    vss 2f
 cw_ncasin  ncasin  vss 5f
 cw_pcasin  pcasin  vss 5f
 cw_kick1   kick1   vss 2f
@@ -189,7 +186,6 @@ cw_vgsgate vgsgate vss 2f
 cw_vgstop  vgstop  vss 2f
 cw_vgsdrn  vgsdrn  vss 2f
 cw_vgsoutc vgsoutc vss 2f
-cw_dropd   dropd   vss 2f
 cw_ndacm1  ndacm1  vss 2f
 cw_ndacm2  ndacm2  vss 2f
 cw_ndacm3  ndacm3  vss 2f
