@@ -94,7 +94,8 @@ of its two mirrors. A cascode was added to each (xbetac, xmirrorc).
 With cascodes in place, the PMOS cascode saw most of VDD across it. The ss
 models add several percent of drain current to a PMOS with more than 2 V
 across it, and the loop multiplies that error. A diode in series with each
-cascode (xdrop, xdropn) now keeps both below 2.5 V at 5.5 V.
+cascode (xdrop, xdropn) kept both below 2.5 V at 5.5 V. (3.10 and 3.12
+replace the diodes.)
 
 ### 3.3 Spread of the bias current
 
@@ -127,12 +128,13 @@ rises 14.3 to 64.3 us after VDD passes 4.2 V (startup bench).
 The DAC's unit current is a vgs over a res_high_po resistor, and over the
 five corners the kit pairs slow transistors with high resistors, which
 offsets the larger vgs. Crossed, that pairing is lost. `make crossings` of
-2026-12-25 on commit afb5793 (doc/crossings.md) gave an LSB of 0.345 uA
-with ss transistors and low passives at -40 C and 0.182 uA with ff
-transistors and high passives at 125 C, against 0.2125 to 0.2875 uA, and a
-half span of 6.68 uA (ff, 125 C, 4.5 V, typical passives) and 5.63 uA,
-against 6.8 uA. (The run before, on commit f26e64d, also missed the LSB at
-ss, -40 C and 5.5 V; 3.11 mends that.) The sheet
+2026-12-25 on the netlist of commit 477bf07 (doc/crossings.md) gave an LSB
+of 0.346 uA with ss transistors and low passives at -40 C and 0.182 uA with
+ff transistors and high passives at 125 C, against 0.2125 to 0.2875 uA, and
+a half span of 6.69 uA (ff, 125 C, 4.5 V, typical passives), 5.63 uA (ff,
+125 C, high passives) and 6.77 uA (sf, -40 C, 5.5 V), against 6.8 uA. (An
+earlier run, on commit f26e64d, also missed the LSB at ss, -40 C and 5.5 V;
+3.11 mends that.) The sheet
 resistance of res_high_po alone moves by -14.8% and +13.8% at its corners,
 which takes a ratio of 1.34 out of the row's 1.35, so no vgs over this
 resistor can hold the row at the crossed corners. It is not mended.
@@ -157,7 +159,8 @@ every point falls back to gmin or source stepping, which starts from zero
 and lands on the rising branch. The good bench therefore ramps VDD from 0 to
 5.5 V and back at 10 mV/us and takes both thresholds from the comparator's
 output. It also requires good to be low below 2 V on the way up, high at
-5.5 V, and low 0.1 V under the falling threshold.
+5.5 V, and low 0.1 V under the falling threshold. (It now ramps to the
+corner's supply; see Section 4.)
 
 The thresholds are given in the following table (`signoff sim signoff/orpin.toml good --corner C`,
 and `corners/orpin_crossings.toml` for the crossing corners), from runs on
@@ -188,7 +191,7 @@ and ss_cold (`signoff sim -j 1 signoff/orpin.toml top --corner C --samples 0`)
 raise good at 56.7 and 71.7 us, end the search 27.8 us later and meet every
 row, with offsets of 0.040 and 0.077 uA.
 
-### 3.9 Power good at sf and -40 C (open)
+### 3.9 Power good at sf and -40 C (mended, see 3.12)
 
 At sf and -40 C (x_sf_cold) the DAC reference needs 2.95 V of VDD, above
 the new rising threshold, so the comparator never reads VDD as low. good
@@ -234,6 +237,67 @@ and 0.2320 to 0.2811 uA over the five corners
 (`signoff sim -j 1 signoff/orpin.toml dac --corner C`). The crossed-passive
 misses of 3.7 stay (0.345 uA and 0.182 uA in the crossings run on
 commit afb5793).
+
+### 3.12 Headroom of the bias and the DAC reference at sf and -40 C
+
+The open item of 3.9: at sf and -40 C the comparator of power good never
+read VDD as low. A probe of the good bench there (VDD 0 to 5.5 V and back
+at 10 mV/us) showed why. The comparator's own threshold sits near 3.0 V
+at that corner, and the DAC reference that sets it was only fully up at
+3.2 V, because the beta multiplier was starved below that: each of its
+two branches held two PMOS VSG (the diode xpbias and the series diode
+xdrop, 2.75 V at -40 C) over its cascode, and the reference's output took
+another VGS in xdropd. On the way down the reference fell faster than the
+sense current, so the comparator never tripped.
+
+The first attempt was a fail-safe that read a dead reference as a low
+supply: a DAC PMOS unit against a long copy of nbias, pulling the
+comparator's node up when the unit lost. It did not trip on the way down,
+because the reference and nbias starve together, and it was removed.
+
+The fix removes the three series diodes (xdrop, xdropn, xdropd), which
+3.2 added to keep the cascodes out of impact ionisation, and puts each
+cascode's body on its own source instead: xbetac in an isolated p-well,
+xmirrorc and xvgsoutc in n-wells of their own. DC sweeps of orpin_bias
+alone from 1.8 to 5.6 V (one copy of a DAC unit on ndac, one of xnbias on
+nbias) gave:
+
+| Corner | Bias up from | Bias move, 4.4 to 5.6 V | DAC unit up from | DAC unit move, 4.4 to 5.6 V |
+|---|---|---|---|---|
+| sf, -40 C | 2.2 V (was 3.4 V) | 0.15 % | 2.4 V (was 3.2 V) | 0.59 % |
+| ss, -40 C | 2.4 V | 0.12 % | 2.8 V | 0.36 % |
+| tt, 27 C | 2.6 V | 0.10 % | 2.6 V | 0.53 % |
+| ff, 125 C | 3.2 V | 0.56 % | 3.0 V | 1.01 % |
+
+Each 'up from' is the lowest VDD on the sweep's 0.2 V grid from which every
+point up to 4.4 V is within 1 % of the value at 4.4 V; the loop itself
+conducts from 1.8 V at every corner. These sweeps were run by hand on the
+netlist that `signoff sim` writes, with the kit's corner models, and are not
+kept in the project. With the change, the
+good bench at x_sf_cold gives a rising threshold of 3.06 V and a falling
+one of 2.85 V, and good falls 0.1 V under it
+(`signoff sim -j 1 corners/orpin_crossings.toml good --corner x_sf_cold`).
+Over the five corners the thresholds are 3.44 to 4.05 V rising and 3.16 to
+3.74 V falling, startup settles in 1.89 to 3.93 us, bias_current is 5.86 to
+18.40 uA, and dac_lsb is 0.2322 to 0.2813 uA (`signoff sim -j 1
+signoff/orpin.toml BENCH --corner C` for good, startup and dac). At
+x_ss_cold_high the LSB is 0.2868 uA, within 0.0007 uA of its limit.
+
+### 3.13 Carry mismatch over eight samples at the cold crossings
+
+The crossings run on the netlist of commit 477bf07 printed
+dac_carry_mismatch (the 3-sigma carry error over the row's eight fixed-seed
+samples) at 0.0625 uA at x_ss_cold, 0.0697 uA at x_ss_cold_rc_low and
+0.0624 uA at x_ss_cold_high, against 0.06 uA, where the run before 3.12
+gave 0.033 to 0.037 uA. The DAC is unchanged. Removing three devices from
+orpin_bias, which the netlist lists ahead of the DAC, moved every later
+device to other mismatch draws for the same seeds, and eight samples give
+a wide estimate of a 3-sigma. Over 40 samples (`signoff sim -j 6
+corners/orpin_crossings.toml dac --corner x_ss_cold_rc_low --samples 40`,
+and the same on signoff/orpin.toml at ff_cold and tt) the figure is 0.0398,
+0.0368 and 0.0282 uA; over the row's eight samples at tt it is 0.0480 uA.
+The crossing misses stay listed as open (crossing_dac_carry_mismatch); the
+DAC units were not enlarged.
 
 ## 4 Benches
 
