@@ -42,9 +42,9 @@ The blocks and the signals between them are shown below.
 The table gives every row of the specification and every row of the project's
 own with its worst figure. All were made by the `signoff run` of
 signoff/orpin_core.toml and signoff/orpin.toml that `.ci/run` made on a fresh
-clone of commit ccb3a52 on 2026-12-25, over the corners tt, ss_cold, ss_hot,
+clone of commit 1e1c101 on 2026-12-25, over the corners tt, ss_cold, ss_hot,
 ff_cold and ff_hot; the whole of `.ci/run` (tests, the core's GDS and both
-sign-off runs) took 9 min 22 s of wall-clock time on 8 cores. Mismatch rows
+sign-off runs) took 9 min 2 s of wall-clock time on 8 cores. Mismatch rows
 use eight fixed-seed samples at tt. In every bench of signoff/orpin.toml the
 core is the netlist that Magic extracts from its GDS, with wiring
 capacitance, and the other blocks are schematics with junction areas and
@@ -57,52 +57,60 @@ prints before the sign-off runs.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| current_gain | at most 3 % | 0.0309 % | ss_hot | dc | extracted core |
-| nonlinearity | at most 2 uA | 0.0148 uA | ss_hot | dc | extracted core |
-| offset | at most 0.5 uA | 0.130 uA | ff_hot | top | extracted core, whole circuit |
-| offset_mismatch | at most 0.5 uA | 0.110 uA | tt, sample 5 of 8 | top | extracted core, whole circuit |
-| offset_before_calibration (stretch) | printed | 0.065 to 0.195 uA | over the corners | top | extracted core, whole circuit |
+| current_gain | at most 3 % | 0.0317 % | ss_hot | dc | extracted core |
+| nonlinearity | at most 2 uA | 0.0151 uA | ss_hot | dc | extracted core |
+| offset | at most 0.5 uA | 0.132 uA | ff_hot | top | extracted core, whole circuit |
+| offset_mismatch | at most 0.5 uA | 0.125 uA | tt, sample 4 of 8 | top | extracted core, whole circuit |
+| offset_before_calibration (stretch) | printed | 0.065 to 0.194 uA | over the corners | top | extracted core, whole circuit |
 | bandwidth | at least 5 MHz | 14.5 MHz | ss_hot | ac | extracted core |
-| input_resistance | at most 50 ohm | 28.6 ohm | ss_cold | ac | extracted core |
-| output_noise | at most 20 nA | 8.20 nA | ff_hot | noise | extracted core |
-| supply_current | at most 500 uA | 206.7 uA | tt | top | extracted core, whole circuit |
+| input_resistance | at most 50 ohm | 28.4 ohm | ss_cold | ac | extracted core |
+| output_noise | at most 20 nA | 8.21 nA | ff_hot | noise | extracted core |
+| supply_current | at most 500 uA | 207.3 uA | tt | top | extracted core, whole circuit |
 | function_typical | at most 6 uA | 0.045 uA | tt | top | extracted core, whole circuit |
-| function | at most 6 uA | 0.133 uA | ff_hot | top | extracted core, whole circuit |
-| stability | at least 45 deg | 66.2 deg | ff_hot | loop | extracted core |
-| startup | at most 10 us | 3.34 us | ss_hot | startup | schematic (orpin_bias) |
+| function | at most 6 uA | 0.135 uA | ff_hot | top | extracted core, whole circuit |
+| stability | at least 45 deg | 66.3 deg | ff_hot | loop | extracted core |
+| startup | at most 10 us | 3.93 us | ss_hot | startup | schematic (orpin_bias) |
 | model_agreement | at most 0.6 uA | not built | | model | |
 | calibration_yield (stretch) | at least 99 % | not built | | model | |
 | dynamic_range (stretch) | at least 74 dB | not built | | model | |
 | logic_bench, logic_reset | 0 | not built | | logic | |
 | setup_slack, hold_slack, route_violations | 0 | not built | | flow | |
 | core_gain | at most 0.5 % | 0.0144 % | ff_hot | core | extracted core alone, ideal bias |
-| rz_output | at least 50 MOhm | 99.4 MOhm | ff_hot | rz | extracted core |
+| rz_output | at least 50 MOhm | 97.4 MOhm | ff_hot | rz | extracted core |
 | dac_lsb | 0.2125 to 0.2875 uA | 0.232 to 0.281 uA | ss_hot, ff_cold | dac | schematic (orpin_dac, orpin_bias) |
-| dac_span | at least 6.8 uA | 7.19 uA | ss_hot | dac | schematic |
+| dac_span | at least 6.8 uA | 7.20 uA | ss_hot | dac | schematic |
 | dac_carry | within 0.06 uA | 0.0003 uA | ss_cold | dac | schematic |
-| dac_carry_mismatch | within 0.06 uA at 3 sigma | 0.025 uA | tt, 8 samples | dac | schematic |
+| dac_carry_mismatch | within 0.06 uA at 3 sigma | 0.048 uA | tt, 8 samples | dac | schematic |
 | dac_zi_shift | at most 0.03 uA | 0.0092 uA | ff_cold | dac | schematic |
 | comparator_decision | at most 330 ns | 3.67 ns | ss_hot | comparator | schematic |
 | vref_source | at most 15 kOhm | 14.3 kOhm | ss_hot | comparator | schematic |
-| bias_current | 5 to 20 uA | 5.81 to 18.33 uA | ss_cold, ff_hot | startup | schematic |
-| good_hold | falling threshold at most 4.0 V | 3.73 V | ss_cold | good | schematic |
-| good_rise | rising threshold at most 4.25 V | 4.04 V | ss_cold | good | schematic |
+| bias_current | 5 to 20 uA | 5.86 to 18.40 uA | ss_cold, ff_hot | startup | schematic |
+| good_hold | falling threshold at most 4.0 V | 3.74 V | ss_cold | good | schematic |
+| good_rise | rising threshold at most 4.25 V | 4.05 V | ss_cold | good | schematic |
 | tgate_load | at most 1000 ohm | 870 ohm | ss_hot | tgate | schematic |
 | tgate_cap | at most 5000 ohm | 814 ohm | ss_hot | tgate | schematic |
 | level_shifter_rails | at most 100 mV | 0.017 mV | ff_cold | level_shifter | schematic |
 | level_shifter_rise | at most 20 ns | 1.30 ns | ss_hot | level_shifter | schematic |
 | level_shifter_fall | at most 20 ns | 1.70 ns | ss_hot | level_shifter | schematic |
-| offset_large | at most 0.5 uA | 0.058 uA | tt, 3.65 uA during calibration | top | extracted core, whole circuit |
-| power_up_offset | at most 0.5 uA | 0.130 uA | ff_hot, VDDL first, 1 us ramp | power | extracted core, whole circuit |
+| offset_large | at most 0.5 uA | 0.055 uA | tt, 3.65 uA during calibration | top | extracted core, whole circuit |
+| power_up_offset | at most 0.5 uA | 0.132 uA | ff_hot, VDDL first, 1 us ramp | power | extracted core, whole circuit |
 | power_up_search | search ends (1) | 1 in all 8 cases | tt and ff_hot | power | extracted core, whole circuit |
-| recalibration_offset | at most 0.5 uA | 0.130 uA | ff_hot | power | extracted core, whole circuit |
+| recalibration_offset | at most 0.5 uA | 0.132 uA | ff_hot | power | extracted core, whole circuit |
 | recalibration_search | search ends again (1) | 1 in both cases | tt and ff_hot | power | extracted core, whole circuit |
 
 The sign-off labels offset_before_calibration "measured on the schematic",
 because that stretch row names no cell; its bench, top, runs the extracted
 core like the other rows of the top bench. Both planted faults were caught
 in the same run: bias_kick_gate by bias_current (1.7e-6 uA at ss_cold), and
-layout_mirror_column by LVS of the core.
+layout_mirror_column by LVS of the core. The carry mismatch is a 3-sigma
+over eight samples; over 40 samples at tt it is 0.028 uA
+(`signoff sim -j 6 signoff/orpin.toml dac --corner tt --samples 40`).
+
+At the crossing corners (doc/crossings.md, `make crossings` on the netlist
+of commit 477bf07, 57 runs) every row is met except dac_lsb and dac_span
+where the transistors and the passives are crossed or at sf and -40 C, and
+the eight-sample carry mismatch at -40 C; those stay open in
+signoff/pending with their figures and causes.
 
 One top run at tt, pinned to one core, took 50 s of wall-clock time
 (`taskset -c 3 ngspice -b` on the deck that `make top` wrote, 2026-12-24,
@@ -174,7 +182,7 @@ ends in a dummy finger on its well's net.
 ![orpin_core layout](doc/orpin_core_layout.png)
 
 The picture is generated from the GDS by `make layout-png`. The figures of the
-drawn core are given in the next table, from the CI run on commit ccb3a52
+drawn core are given in the next table, from the CI run on commit 1e1c101
 (Section 2).
 
 | Figure | Drawn core | Check |
