@@ -17,7 +17,7 @@ xbeta2   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=
 xbeta3   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=8 as=8 pd=33 ps=33                $ four times xnbias, one of four
 xbeta4   beta    nbias   source  vss   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=1 ad=8 as=8 pd=33 ps=33                $ four times xnbias, one of four
 xbetac   pbias   ncasin  beta    beta  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=8 as=8 pd=33 ps=33                $ cascode in an isolated p-well on its source, fixes the drain of xbeta as vdd moves
-xrbeta   source  vss     vss           sky130_fd_pr__res_high_po    w=1 l=58                                           $ 19 kOhm, 9.7 uA at tt
+xrbeta   source  vss     vss           sky130_fd_pr__res_high_po    w=1 l=58                                           $ 19 kOhm, 9.97 uA at tt
 
 * mirror into nbias
 xmirror  mirror  pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                 $ matches xpbias
@@ -130,8 +130,8 @@ xpdac4   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 n
 * Power good
 * ----------------------------------------------------------------------------
 
-* VDD threshold, 3.65 V at tt and 3.34 V to 4.03 V over the corners, with
-* 0.25 V to 0.33 V of hysteresis. Once good is up, xhyst shorts xrhyst and
+* VDD threshold, 3.68 V at tt and 3.42 V to 4.05 V over the corners, with
+* 0.25 V to 0.31 V of hysteresis. Once good is up, xhyst shorts xrhyst and
 * the sense current rises by a ninth, so low stays near vss while a trial
 * code pulls pdac down. xhyst takes its gate after the delay, not from clear,
 * so that it is off on every power-up while the DAC reference is still weak.
