@@ -2,6 +2,8 @@ orpin_bias power-good thresholds from a slow VDD ramp up and down
 * ============================================================================
 * good.sp  Power-good rising and falling VDD thresholds
 * ============================================================================
+.include benches/bias_loads.spice
+
 .csparam vdd_corner  = {vdd}
 .csparam vddl_corner = {vddl}
 
@@ -15,14 +17,7 @@ vlogic  vddl 0 {vddl}
 xbias   vdd vddl 0 nbias pbias ncas pcas pcas2 ndac pdac good orpin_bias
 
 * consumer gates
-cnbias  nbias 0   2p
-cpbias  pbias vdd 3p
-cncas   ncas  0   3p
-cpcas   pcas  vdd 3p
-cpcas2  pcas2 vdd 2p
-cndac   ndac  0   15p
-cpdac   pdac  vdd 1p
-cgood   good  0   10f
+xloads  vdd nbias pbias ncas pcas pcas2 ndac pdac good bias_loads
 
 .save v(vdd) v(good) v(xbias.lowb)
 

@@ -2,6 +2,8 @@
 * ============================================================================
 * startup.sp  Bias start-up and power good from two VDD ramps
 * ============================================================================
+.include benches/bias_loads.spice
+
 .csparam vdd_corner  = {vdd}
 .csparam vddl_corner = {vddl}
 
@@ -17,14 +19,8 @@ xfast   vdd_fast vddl 0 nbias_fast pbias_fast ncas_fast pcas_fast pcas2_fast nda
 +       pdac_fast good_fast orpin_bias
 
 * consumer gates
-cnbias_fast nbias_fast 0        2p
-cpbias_fast pbias_fast vdd_fast 3p
-cncas_fast  ncas_fast  0        3p
-cpcas_fast  pcas_fast  vdd_fast 3p
-cpcas2_fast pcas2_fast vdd_fast 2p
-cndac_fast  ndac_fast  0        15p
-cpdac_fast  pdac_fast  vdd_fast 1p
-cgood_fast  good_fast  0        10f
+xloads_fast vdd_fast nbias_fast pbias_fast ncas_fast pcas_fast pcas2_fast ndac_fast
++       pdac_fast good_fast bias_loads
 
 * nbias copy, drain held at vddl
 xcopy_fast  drain_fast nbias_fast 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9
@@ -37,14 +33,8 @@ xslow   vdd_slow vddl 0 nbias_slow pbias_slow ncas_slow pcas_slow pcas2_slow nda
 +       pdac_slow good_slow orpin_bias
 
 * consumer gates
-cnbias_slow nbias_slow 0        2p
-cpbias_slow pbias_slow vdd_slow 3p
-cncas_slow  ncas_slow  0        3p
-cpcas_slow  pcas_slow  vdd_slow 3p
-cpcas2_slow pcas2_slow vdd_slow 2p
-cndac_slow  ndac_slow  0        15p
-cpdac_slow  pdac_slow  vdd_slow 1p
-cgood_slow  good_slow  0        10f
+xloads_slow vdd_slow nbias_slow pbias_slow ncas_slow pcas_slow pcas2_slow ndac_slow
++       pdac_slow good_slow bias_loads
 
 * nbias copy, drain held at vddl
 xcopy_slow  drain_slow nbias_slow 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9
