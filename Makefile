@@ -106,6 +106,7 @@ CROSS_RUNS   := $(foreach bench,dc loop ac rz tgate,\
 # table still lists it.
 crossings: all
 	rm -rf $(CROSS)
+	$(PYTHON) scripts/crossings_table.py stamp $(CROSS)
 	$(MAKE) -j3 crossing-runs
 	$(PYTHON) scripts/crossings_table.py $(CROSS_CONFIG) $(CROSS) $(CROSS_RUNS) \
 	    > doc/crossings.md

@@ -98,9 +98,13 @@ prints before the sign-off runs.
 | recalibration_offset | at most 0.5 uA | 0.132 uA | ff_hot | power | extracted core, whole circuit |
 | recalibration_search | search ends again (1) | 1 in both cases | tt and ff_hot | power | extracted core, whole circuit |
 
-The sign-off labels offset_before_calibration "measured on the schematic",
-because that stretch row names no cell; its bench, top, runs the extracted
-core like the other rows of the top bench. Both planted faults were caught
+The sign-off words every row of signoff/orpin.toml "on the schematic", and
+its spec/values.csv gives "schematic" as the netlist of each, although
+orpin_core has its layout and `parasitics = "c"` there. What the decks ran
+was read from their cells.spice: in the CI run on 1e1c101 all 49 runs of a
+bench that holds the core begin with "orpin_core, extracted by Magic"
+(dc, ac, noise, loop, rz, top and power; the other benches hold no core).
+That label is listed in signoff/pending as a tool item. Both planted faults were caught
 in the same run: bias_kick_gate by bias_current (1.7e-6 uA at ss_cold), and
 layout_mirror_column by LVS of the core. The carry mismatch is a 3-sigma
 over eight samples; over 40 samples at tt it is 0.028 uA
@@ -157,7 +161,7 @@ The sources are laid out as the next table shows.
 | spice/ | one subcircuit per block; orpin_analog and orpin wire them |
 | scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`), crossings_table.py, which writes doc/crossings.md, and layout_png.py, which draws the layout picture (`make layout-png`) |
 | layout/ | orpin_core.tcl, the Magic script that draws the core (`make layout` writes build/layout/orpin_core.gds) |
-| benches/ | ngspice decks named after the figures that they print |
+| benches/ | ngspice decks named after the figures that they print; bias_loads.spice and orpin_logic.spice, the bias's gate loads and the circuit with its search logic, which several decks include |
 | rtl/ | orpin_sar and its d_cosim wrapper |
 | orpin/ | measurement code used by the benches (gain error, nonlinearity, offset) |
 | tests/ | tests of the measurement code, of the search in d_cosim and of the typed-out DAC netlist; inputs in tests/cases/ |

@@ -1,12 +1,15 @@
 # orpin design failures
 
-Each failure below was found in a simulation of the first-cut circuit, at
-schematic level. Its cause and fix are given in the order in which it was met.
-The bench and corner that showed it are named. A figure before a fix comes
-from a `signoff sim` run of that bench during the design on 2026-12-24, not
-kept. A figure after a fix comes from the `signoff run` of 2026-12-24 whose
-results the README gives. A limit missed after a fix would be listed here
-with each attempt and its figure. None is missed in that run.
+Each failure below was found in a simulation, and its cause and fix are
+given in the order in which it was met. Sections 1.1, 1.2, 2 and 3.1 to
+3.6 come from the first cut, on the schematic: a figure before a fix comes
+from a `signoff sim` run of that bench on 2026-12-24, not kept, and a
+figure after it from the `signoff run` of 2026-12-24 on commit af2bf18.
+Later sections name their own runs; from commit af741ff on, every bench
+that holds the conveyor core simulates its extracted layout. A figure in
+this file is the one of the run it names, and is not updated when a later
+change moves it; the README gives the figures of the latest CI run. A
+limit still missed is marked open, with each attempt and its figure.
 
 ## 1 Conveyor core
 
@@ -31,7 +34,8 @@ The class-AB follower pair closes a local loop, and the operating point of
 the dc bench converges only through gmin stepping at each point of the sweep.
 This is a convergence cost, not a design fault. With 2.5 uA steps the dc
 bench took 2 min 41 s at tt (`signoff sim signoff/orpin.toml dc --corner tt`,
-2026-12-24) and is left so.
+2026-12-24). It was left so then; Section 4 gives the later fix, a slow
+ramp of Ix.
 
 ### 1.3 Output resistance at ZI at the fast corners
 
@@ -45,8 +49,10 @@ the PMOS cascode does not help: at l = 2 the model bin loses 10% of the drain
 current at ss_cold, and l = 4 loses more than l = 1. The bottom mirror is now
 240/4 with 240/2 cascodes, and the top mirror's output has a second cascode
 (xm5, gate on a new bias line pcas2), which leaves 0.5 to 1.1 V on xm4. The
-rz bench gives 112 MOhm at ff_hot and 144 MOhm at ff_cold, and at least 300
-MOhm at the other corners (`signoff sim signoff/orpin.toml rz`, each corner).
+rz bench gave 112 MOhm at ff_hot and 144 MOhm at ff_cold, and at least 300
+MOhm at the other corners (`signoff sim signoff/orpin.toml rz`, each corner,
+on the schematic core of commit cb859a9). On the extracted core the CI run
+on commit 1e1c101 gives 97.4 MOhm at worst (ff_hot).
 The price is bandwidth, 15 MHz at ss_hot from 31.7 MHz, for the larger NMOS
 mirror gates.
 
@@ -121,7 +127,8 @@ delay is now also cleared while the start-up node shows the loop dead (xdead).
 The delay node rose slowly through the threshold of its inverter, and good
 glitched there on the slow ramp. A feedback device (xlatch) now lifts the
 delay node to VDD once the inverter has switched, so good rises once. It
-rises 14.3 to 64.3 us after VDD passes 4.2 V (startup bench).
+rises 14.3 to 64.3 us after VDD passes 4.2 V (startup bench, signoff run
+of 2026-12-24).
 
 ### 3.7 DAC reference at the crossing corners (open)
 
@@ -137,7 +144,8 @@ earlier run, on commit f26e64d, also missed the LSB at ss, -40 C and 5.5 V;
 3.11 mends that.) The sheet
 resistance of res_high_po alone moves by -14.8% and +13.8% at its corners,
 which takes a ratio of 1.34 out of the row's 1.35, so no vgs over this
-resistor can hold the row at the crossed corners. It is not mended.
+resistor can hold the row at the crossed corners. It is not mended: no
+attempt at the crossed corners is recorded yet, and the row stays open.
 
 ### 3.8 good falling during calibration at ss and -40 C with low passives
 
@@ -164,7 +172,7 @@ corner's supply; see Section 4.)
 
 The thresholds are given in the following table (`signoff sim signoff/orpin.toml good --corner C`,
 and `corners/orpin_crossings.toml` for the crossing corners), from runs on
-the netlist of that change, before 3.10 and 3.11; doc/crossings.md gives the
+the netlist of that change (commit 590cec7), before 3.10 and 3.11; doc/crossings.md gives the
 crossing corners' figures after them. The column
 before is the same bench on the previous netlist, which had no hysteresis.
 
@@ -199,7 +207,8 @@ there rises once the reference and the delay are up (startup bench,
 32.6 to 55.3 us after 4.2 V), but a slow fall of VDD is not seen by the
 comparator, and the good bench prints nothing at that corner
 (`signoff sim corners/orpin_crossings.toml good --corner x_sf_cold`). The
-previous threshold sat only 0.24 V above that floor. It is not mended.
+previous threshold sat only 0.24 V above that floor. It stayed open until
+3.12.
 
 ### 3.10 Start-up settling at ss, -40 C and 5.5 V
 
@@ -217,8 +226,9 @@ loop no longer sees it. A second diode in series with each cascode, tried
 first, flattened the current as well but left xbetac 0.23 V of drain at
 4.5 V, and was dropped. The same sweep at tt, 27 C moved 0.14 % and at ff,
 125 C 0.16 %; the settled current rose by 2.5 % at tt (9.69 to 9.92 uA).
-The startup bench now settles in 2.23 us at x_ss_cold_high, and in 1.84 to
-3.32 us over the five corners, with bias_current 5.81 to 18.33 uA.
+The startup bench then settled in 2.23 us at x_ss_cold_high, and in 1.84 to
+3.32 us over the five corners, with bias_current 5.81 to 18.33 uA (netlist
+of commit f26e64d).
 
 ### 3.11 DAC reference moving with VDD at ss and -40 C
 
@@ -231,7 +241,7 @@ the reference's output, xvgsoutc, which has up to 2.8 V across it. Its
 n-well is now on its source (vgsoutc), and the sweep moves 0.3 %. Putting
 the follower xvgsfol's body on its source, tried in the same sweep, raised
 the current by 0.7 % and did not flatten it, and was not kept. The dac bench
-now gives an LSB of 0.2865 uA at that corner
+then gave (netlist of commit afb5793) an LSB of 0.2865 uA at that corner
 (`signoff sim -j 1 corners/orpin_crossings.toml dac --corner x_ss_cold_high`),
 and 0.2320 to 0.2811 uA over the five corners
 (`signoff sim -j 1 signoff/orpin.toml dac --corner C`). The crossed-passive
@@ -273,7 +283,7 @@ Each 'up from' is the lowest VDD on the sweep's 0.2 V grid from which every
 point up to 4.4 V is within 1 % of the value at 4.4 V; the loop itself
 conducts from 1.8 V at every corner. These sweeps were run by hand on the
 netlist that `signoff sim` writes, with the kit's corner models, and are not
-kept in the project. With the change, the
+kept in the project. On the netlist of commit 477bf07, the
 good bench at x_sf_cold gives a rising threshold of 3.06 V and a falling
 one of 2.85 V, and good falls 0.1 V under it
 (`signoff sim -j 1 corners/orpin_crossings.toml good --corner x_sf_cold`).
@@ -296,8 +306,8 @@ a wide estimate of a 3-sigma. Over 40 samples (`signoff sim -j 6
 corners/orpin_crossings.toml dac --corner x_ss_cold_rc_low --samples 40`,
 and the same on signoff/orpin.toml at ff_cold and tt) the figure is 0.0398,
 0.0368 and 0.0282 uA; over the row's eight samples at tt it is 0.0480 uA.
-The crossing misses stay listed as open (crossing_dac_carry_mismatch); the
-DAC units were not enlarged.
+The crossing misses stay listed as open (crossing_dac_carry_mismatch). No
+attempt is recorded: the DAC units were not enlarged.
 
 ## 4 Benches
 
@@ -312,4 +322,4 @@ here because each one hid or faked a result for a while.
 | power | a case whose search never ran wrote no offsets, so the post step failed and voided the run, and calibrated = 0 was never judged | the deck writes its calibrated flag first, and orpin.measure gives no offset, without failing, after `calibrated 0` |
 | power | good's rise was read from 0 where good followed VDDL up, or was already high when VDDL settled, and printed as 0 us | good is read only after VDDL has settled, and is given that time when it is already high |
 | dc | every point of the DC sweep needed gmin stepping in the class-AB loop, 100 s for one Y at tt on the extracted core and about 7 minutes a corner, and the same happened in the schematic | Ix ramps at 0.2 uA/us in a transient; the transfer agrees with the DC sweep within 3 nA at tt (gain error 0.0059 against 0.0070 %, INL 1.3 against 1.8 nA), and the bench takes 23 s |
-| good | the ramp always went to 5.5 V and never used the corner's VDD, so `signoff run` of the CI run on commit 85f1daa ended in an error on good_hold and good_rise | VDD ramps to the corner's supply, holds 100 us, and good must be high over the last 10 us of the hold; thresholds after the fix, `signoff sim signoff/orpin.toml good --corner C`: rising 3.34 to 4.04 V, falling 3.01 to 3.73 V |
+| good | the ramp always went to 5.5 V and never used the corner's VDD, so `signoff run` of the CI run on commit 85f1daa ended in an error on good_hold and good_rise | VDD ramps to the corner's supply, holds 100 us, and good must be high over the last 10 us of the hold; thresholds after the fix on commit 4528d19, `signoff sim signoff/orpin.toml good --corner C`: rising 3.34 to 4.04 V, falling 3.01 to 3.73 V |
