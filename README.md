@@ -110,8 +110,8 @@ layout_mirror_column by LVS of the core. The carry mismatch is a 3-sigma
 over eight samples; over 40 samples at tt it is 0.028 uA
 (`signoff sim -j 6 signoff/orpin.toml dac --corner tt --samples 40`).
 
-At the crossing corners (doc/crossings.md, `make crossings` on the netlist
-of commit 477bf07, 57 runs) every row is met except dac_lsb and dac_span
+At the crossing corners (doc/crossings.md, `make crossings` on commit
+763711f, 57 runs, the same figures as its run on the netlist of 477bf07) every row is met except dac_lsb and dac_span
 where the transistors and the passives are crossed or at sf and -40 C, and
 the eight-sample carry mismatch at -40 C; those stay open in
 signoff/pending with their figures and causes.

@@ -135,7 +135,8 @@ of 2026-12-24).
 The DAC's unit current is a vgs over a res_high_po resistor, and over the
 five corners the kit pairs slow transistors with high resistors, which
 offsets the larger vgs. Crossed, that pairing is lost. `make crossings` of
-2026-12-25 on the netlist of commit 477bf07 (doc/crossings.md) gave an LSB
+2026-12-25 on the netlist of commit 477bf07 (repeated unchanged on commit
+763711f, doc/crossings.md) gave an LSB
 of 0.346 uA with ss transistors and low passives at -40 C and 0.182 uA with
 ff transistors and high passives at 125 C, against 0.2125 to 0.2875 uA, and
 a half span of 6.69 uA (ff, 125 C, 4.5 V, typical passives), 5.63 uA (ff,
