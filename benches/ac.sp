@@ -43,6 +43,7 @@ xloadgood good 0 0 vddl vddl good_in sky130_fd_sc_hd__buf_1
 
 .control
 save x i(vzmeas)
+set curves = ( )
 foreach yvolts 1.8 2.4
   alter vy dc=$yvolts
   alter vswitch dc=$yvolts
@@ -61,6 +62,11 @@ foreach yvolts 1.8 2.4
   let zx = 1 / (-1 / v(x) - 1 / 20k)
   let zx_mag = mag(zx)
   meas ac rx_ohm find zx_mag at=100k
+
+  * curves for the datasheet, |Iz/Ix| and |Zx| at each Y
+  let gain_mag = mag(i(vzmeas))
+  set curves = ( $curves {$curplot}.gain_mag {$curplot}.zx_mag )
 end
+wrdata ac.txt $curves
 .endc
 .end

@@ -44,6 +44,7 @@ xloadgood good 0 0 vddl vddl good_in sky130_fd_sc_hd__buf_1
 .control
 op
 set logic_high = "$&v(vddl)"
+set worst_rms = -1
 foreach code 32 63
   if $code = 63
     alter vlow dc=$logic_high
@@ -53,10 +54,20 @@ foreach code 32 63
 
   * Z noise current is the load voltage noise times the load admittance
   let admittance = sqrt(1 / 4e6 + (2 * pi * frequency * 1p)^2)
-  let current_power = (onoise_spectrum * admittance)^2
+  let current_density = onoise_spectrum * admittance
+  let current_power = current_density^2
   let current_integral = integ(current_power)
   let out_rms_na = sqrt(current_integral[length(current_integral) - 1]) * 1e9
   print out_rms_na
+
+  * the noisier code's density goes to the datasheet
+  if out_rms_na > $worst_rms
+    set worst_rms = "$&out_rms_na"
+    set worst_curve = {$curplot}.current_density
+  end
+end
+if $worst_rms >= 0
+  wrdata noise.txt $worst_curve
 end
 .endc
 .end

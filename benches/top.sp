@@ -55,6 +55,7 @@ xdut y x z vdd vddl clk_a rst_n_a good_a cal_a done_a
 
 .control
 save i(vzmeas) i(vsense) i(vdd) i(vddl) good_a cal_a done_a code5_a code4_a code3_a code2_a code1_a code0_a
+save xdut.xdut.xanalog.cap xdut.xdut.xanalog.vref
 run
 
 * ngspice computes on after a failed measure, so every figure below rests on
@@ -121,6 +122,24 @@ if done_s < 104u
   echo "step $&ix_zero $&iz_zero" >> settled.txt
   echo "step $&ix_p50 $&iz_p50" >> settled.txt
   echo "step $&ix_p100 $&iz_p100" >> settled.txt
+
+  * One calibration for the datasheet, from cal rising to 1 us after done.
+  * The last decision reaches the code lines on the edge that raises done,
+  * so the final code shows only past done.
+  let cal_to = done_s + 1u
+  let cal_first = floor(mean(time lt cal_s) * length(time) + 0.5)
+  let cal_last = floor(mean(time le cal_to) * length(time) + 0.5) - 1
+  let cal_time = time[$&cal_first,$&cal_last]
+  let cal_cap = v(xdut.xdut.xanalog.cap)[$&cal_first,$&cal_last]
+  let cal_vref = v(xdut.xdut.xanalog.vref)[$&cal_first,$&cal_last]
+  let code_line = 32 * (v(code5_a) gt 0.9) + 16 * (v(code4_a) gt 0.9) + 8 * (v(code3_a) gt 0.9) + 4 * (v(code2_a) gt 0.9) + 2 * (v(code1_a) gt 0.9) + (v(code0_a) gt 0.9)
+  let cal_code = code_line[$&cal_first,$&cal_last]
+  let cal_done = v(done_a)[$&cal_first,$&cal_last]
+  setscale cal_cap cal_time
+  setscale cal_vref cal_time
+  setscale cal_code cal_time
+  setscale cal_done cal_time
+  wrdata calibration.txt cal_cap cal_vref cal_code cal_done
 else
   echo "calibration had not ended when the measurement windows began"
 end
