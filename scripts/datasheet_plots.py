@@ -3,6 +3,7 @@
 # ============================================================================
 import argparse
 import hashlib
+import io
 import json
 import os
 import subprocess
@@ -20,6 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.lines import Line2D
 from matplotlib.ticker import LogFormatter
+from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -223,9 +225,15 @@ def finish(fig, run, corners, out):
             f"{run.commit()}")
     fig.text(0.01, 0.01, note, fontsize=7, color="dimgray")
     fig.tight_layout(rect=(0, 0.05, 1, 1))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out, dpi=DPI)
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=DPI)
     plt.close(fig)
+
+    # A palette of 64 colours keeps a plot near a quarter of its RGBA size,
+    # and the antialiased lines of a few colours look the same in it.
+    out.parent.mkdir(parents=True, exist_ok=True)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(out, optimize=True)
     return out
 
 
