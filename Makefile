@@ -16,7 +16,7 @@ RTL       := rtl/orpin_sar.sv rtl/orpin_sar_cosim.sv
 LAYOUT    := $(BUILD)/layout/orpin_core.gds
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim netlists layout layout-png test signoff check top power crossings crossing-runs clean
+.PHONY: all cosim netlists layout layout-png test signoff check top power datasheet crossings crossing-runs clean
 
 all: cosim layout
 
@@ -87,6 +87,10 @@ top: all
 # power-up orders, VDD ramps and recalibration at the typical corner
 power: all
 	$(SIGNOFF) sim signoff/orpin.toml power --corner tt
+
+# datasheet plots from the run that `make signoff` leaves in build/signoff/orpin
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py
 
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from orpin import model
+
 ROOT    = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "cosim" / "orpin_sar_cosim.so"
 DECK    = ROOT / "tests" / "cases" / "cosim_search.sp"
@@ -55,11 +57,15 @@ def figure(figures, output, name):
 # Search from power-up
 # ----------------------------------------------------------------------------
 
+# The deck's comparator reads high while the trial code is at or below the
+# target, so each target gives one of the 64 patterns of six decisions. The
+# model's replay of the search must end where the RTL does.
 @pytest.mark.parametrize("target", range(64))
 def test_search_ends_at_target(target):
     figures, output = run_deck(target=target)
 
     assert figure(figures, output, "code") == target
+    assert model.search(lambda code: code < target + 0.5) == figure(figures, output, "code")
     done = figure(figures, output, "done_first_us")
     assert done == pytest.approx(DONE_US, abs=EDGE_DELAY_US)
     assert done - RESET_RELEASE_US < 40
