@@ -31,8 +31,8 @@ The table gives each finding with the run that covers it. A run named as
      - A half-unit (0.125 uA) cascoded PMOS source on ZI while cal = 1, so
        that the search rounds.
      - top bench offset rows at every corner; the logic's cosim test
-       (tests/test_cosim.py) with targets that must round. The Icarus logic
-       bench is later.
+       (tests/test_cosim.py) with targets that must round; the Icarus logic
+       bench, row logic_bench, with both exact half-LSB ties.
    * - R2
      - An offset of -0.01 uA drops the MSB and ends at code 31, so the
        31-to-32 step error (0.18 uA at 3 sigma with 2.5 um\ :sup:`2` units)
@@ -233,3 +233,64 @@ bias and the op-amp, which come with the next release.
      - The first definition was deleted. The GDS is unchanged (compared
        shape for shape).
      - reading the script.
+
+4 Review of the plan for the model and the logic
+=================================================
+
+The plan for the model, the logic bench and the planted faults was reviewed
+against the built circuit. The table gives the findings and the runs that
+now cover them. R14 is in Section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Every corner: on the built circuit \|Iz - Ix\| stays near 0.27 uA or
+       less over plus and minus 100 uA, so a null model Iz = Ix, or one with
+       the offset's sign swapped, meets the 0.6 uA of model_agreement. The
+       plan also took the follower currents from the core run that the model
+       is compared with.
+     - high
+     - The model bench prints null_error_ua, the error of Iz = Ix at the same
+       corner, beside dc_error_ua, and the project row model_against_null
+       holds their ratio to at most 0.5 at every corner. The follower split
+       comes from orpin_opamp alone with ammeters on sup_hi and sup_lo, each
+       mirror's ratio from that mirror alone, and the transfer it is compared
+       with from a separate run of the whole circuit with the extracted core.
+       The planted fault dac_reference_half doubles the DAC step, and the
+       model's printed LSB and code-32 current follow it.
+     - model bench, rows model_agreement and model_against_null at every
+       corner; fault dac_reference_half (README, Section 2); tests in
+       tests/test_model.py that a doubled or sign-swapped mirror error fails
+       the ratio.
+   * - R13
+     - A model row has no samples, so the model bench runs at plain corners,
+       whose header has the kit's mismatch switch off. Every block run then
+       simulates identical devices, every spread is zero, and the yield is
+       that of the nominal case alone.
+     - medium
+     - The model bench copies the corner's header with MC_MM_SWITCH = 1 and
+       each of 16 fixed seeds, reruns its block decks under each, prints
+       every spread (sigma_mirror_p_pct, sigma_mirror_n_pct, sigma_vos_mv,
+       sigma_lsb_pct, sigma_carry_ua, sigma_cmp_mv), and exits non-zero if a
+       spread is zero or two samples are identical.
+     - model bench at every corner, the spreads it prints.
+   * - R16
+     - With one good_sync stage the search starts one clock earlier. Final
+       codes, rounding at both half-LSB ties, the stops at 0 and 63 and the
+       restarts are unchanged, and done comes 27 cycles after rst_n and good
+       instead of 28, inside 40, so a bench of final codes alone passes.
+     - low
+     - The logic bench checks every output at every cycle against the timing
+       table: cal and rst_cap rise on the third rising edge after rst_n and
+       good are both high, rst_cap falls at 4b+2, cmp_clk rises at 4b+4, and
+       done rises at search cycle 25.
+     - logic bench, row logic_bench; fault logic_sync_stage, caught by
+       logic_bench.
+
