@@ -42,17 +42,17 @@ The blocks and the signals between them are shown below.
 The table gives every row of the specification and every row of the project's
 own with its worst figure. All were made by the `signoff run` of
 signoff/orpin_core.toml and signoff/orpin.toml that `.ci/run` made on a fresh
-clone of commit 1e1c101 on 2026-12-25, over the corners tt, ss_cold, ss_hot,
+clone of commit 286c35e on 2026-12-25, over the corners tt, ss_cold, ss_hot,
 ff_cold and ff_hot; the whole of `.ci/run` (tests, the core's GDS and both
-sign-off runs) took 9 min 2 s of wall-clock time on 8 cores. Mismatch rows
-use eight fixed-seed samples at tt. In every bench of signoff/orpin.toml the
-core is the netlist that Magic extracts from its GDS, with wiring
-capacitance, and the other blocks are schematics with junction areas and
-estimated wire loads; the Source column says which one a row is judged on.
-The run of orpin_core.toml ended SIGNOFF PASS and the run of orpin.toml
-SIGNOFF OPEN, because the model, the logic bench and the flow of the search
-logic are not built yet. Those rows, and the rows missed at the crossing
-corners (doc/crossings.md), are listed in signoff/pending, which `make check`
+sign-off runs) took 10 min 31 s of wall-clock time on 8 cores. Both runs
+ended SIGNOFF PASS. Mismatch rows use eight fixed-seed samples at tt. In
+every bench of signoff/orpin.toml the core is the netlist that Magic extracts
+from its GDS, with wiring capacitance, and the other blocks are schematics
+with junction areas and estimated wire loads; the Source column says which
+one a row is judged on, and which rows come from the model. The datasheet,
+doc/datasheet.md, gives the pins, the operating conditions, the model's
+parameters at each corner and the plots. The rows missed at the crossing
+corners (doc/crossings.md) are listed in signoff/pending, which `make check`
 prints before the sign-off runs.
 
 | Row | Limit | Worst | Where | Bench | Source |
@@ -64,18 +64,22 @@ prints before the sign-off runs.
 | offset_before_calibration (stretch) | printed | 0.065 to 0.194 uA | over the corners | top | extracted core, whole circuit |
 | bandwidth | at least 5 MHz | 14.5 MHz | ss_hot | ac | extracted core |
 | input_resistance | at most 50 ohm | 28.4 ohm | ss_cold | ac | extracted core |
-| output_noise | at most 20 nA | 8.21 nA | ff_hot | noise | extracted core |
+| output_noise | at most 20 nA | 8.21 nA | ff_hot | noise | extracted core, estimate from .noise |
 | supply_current | at most 500 uA | 207.3 uA | tt | top | extracted core, whole circuit |
 | function_typical | at most 6 uA | 0.045 uA | tt | top | extracted core, whole circuit |
 | function | at most 6 uA | 0.135 uA | ff_hot | top | extracted core, whole circuit |
 | stability | at least 45 deg | 66.3 deg | ff_hot | loop | extracted core |
 | startup | at most 10 us | 3.93 us | ss_hot | startup | schematic (orpin_bias) |
-| model_agreement | at most 0.6 uA | not built | | model | |
-| calibration_yield (stretch) | at least 99 % | not built | | model | |
-| dynamic_range (stretch) | at least 74 dB | not built | | model | |
-| logic_bench, logic_reset | 0 | not built | | logic | |
-| setup_slack, hold_slack, route_violations | 0 | not built | | flow | |
+| model_agreement | at most 0.6 uA | 0.0146 uA | ff_hot | model | model against the extracted core |
+| calibration_yield (stretch) | at least 99 % | 100 % | every corner | model | model |
+| dynamic_range (stretch) | at least 74 dB | 78.7 dB | ff_hot | model | model, noise estimated from .noise |
+| logic_bench | 0 failures | 0 | | logic | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | | logic | RTL in Icarus |
+| setup_slack | at least 0 ns | 7.32 ns | slow Liberty corner | flow | routed sky130_fd_sc_hd netlist |
+| hold_slack | at least 0 ns | 0.123 ns | fast Liberty corner | flow | routed netlist |
+| route_violations | 0 | 0 | | flow | routed netlist |
 | core_gain | at most 0.5 % | 0.0144 % | ff_hot | core | extracted core alone, ideal bias |
+| model_against_null | at most 0.5 | 0.137 | ss_hot | model | model against the extracted core |
 | rz_output | at least 50 MOhm | 97.4 MOhm | ff_hot | rz | extracted core |
 | dac_lsb | 0.2125 to 0.2875 uA | 0.232 to 0.281 uA | ss_hot, ff_cold | dac | schematic (orpin_dac, orpin_bias) |
 | dac_span | at least 6.8 uA | 7.20 uA | ss_hot | dac | schematic |
@@ -101,18 +105,44 @@ prints before the sign-off runs.
 The sign-off words every row of signoff/orpin.toml "on the schematic", and
 its spec/values.csv gives "schematic" as the netlist of each, although
 orpin_core has its layout and `parasitics = "c"` there. What the decks ran
-was read from their cells.spice: in the CI run on 1e1c101 all 49 runs of a
-bench that holds the core begin with "orpin_core, extracted by Magic"
-(dc, ac, noise, loop, rz, top and power; the other benches hold no core).
-That label is listed in signoff/pending as a tool item. Both planted faults were caught
-in the same run: bias_kick_gate by bias_current (1.7e-6 uA at ss_cold), and
-layout_mirror_column by LVS of the core. The carry mismatch is a 3-sigma
-over eight samples; over 40 samples at tt it is 0.028 uA
+was read from their cells.spice: in the CI run on 286c35e all 54 runs of a
+bench that holds the core give it as "orpin_core, extracted by Magic" (dc,
+ac, noise, loop, rz, top, power and model; the other benches hold no core).
+The model bench simulates the extracted core only for the transfer that it
+is compared with, and the op-amp and mirror schematics alone for its
+parameters. That label is listed in signoff/pending as a tool item.
+
+The five planted faults were all caught in the same run, as the next table
+shows.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bias_kick_gate | the start-up device of orpin_bias has its gate on the wrong net | bias_current, 1.7e-6 uA at ss_cold |
+| dac_reference_half | the DAC reference resistor at half its length | dac_lsb, 0.459 to 0.555 uA over the corners |
+| layout_mirror_column | the top mirror's two metal3 columns drawn at one x | LVS of the core |
+| logic_sync_stage | one stage of the good synchroniser dropped | logic_bench, 3234 failed checks |
+| logic_kept_level | the trial bit kept on the wrong comparator level | logic_bench, 2759 failed checks |
+
+The model follows dac_reference_half. Two runs of the model bench at tt on
+commit c871c22, one with the patch applied (`signoff sim signoff/orpin.toml
+model --corner tt`), gave the figures in the next table.
+
+| Model figure at tt | Without the fault | With it |
+|---|---|---|
+| DAC LSB | 0.254 uA | 0.502 uA |
+| half unit | 0.119 uA | 0.240 uA |
+| DAC current at code 32 | -0.041 uA | -0.131 uA |
+| null_error_ua, the transistors against Iz = Ix | 0.045 uA | 0.134 uA |
+| dc_error_ua, the model against the transistors | 0.0017 uA | 0.0023 uA |
+| calibration yield | 100 % | 100 % |
+| dynamic range | 80.5 dB | 78.1 dB |
+
+The carry mismatch is a 3-sigma over eight samples; over 40 samples at tt it is 0.028 uA
 (`signoff sim -j 6 signoff/orpin.toml dac --corner tt --samples 40`).
 
 At the crossing corners (doc/crossings.md, `make crossings` on commit
-763711f, 57 runs, the same figures as its run on the netlist of 477bf07) every row is met except dac_lsb and dac_span
-where the transistors and the passives are crossed or at sf and -40 C, and
+763711f, 57 runs, the same figures as its run on the netlist of 477bf07)
+every row is met except dac_lsb and dac_span where the transistors and the passives are crossed or at sf and -40 C, and
 the eight-sample carry mismatch at -40 C; those stay open in
 signoff/pending with their figures and causes.
 
@@ -128,26 +158,34 @@ comparator's kickback lands alike on both inputs.
 
 ## 3 Running it
 
-Three commands serve. The first runs the whole circuit with its logic at the
+Four commands serve. The first runs the whole circuit with its logic at the
 typical corner (power-up, calibration, offset and conveying). The second runs
 it from both supply orders and both VDD ramps, and once more with an rst_n
 pulse after calibration. The third builds everything, runs the tests and runs
-the whole sign-off.
+the whole sign-off. The fourth remakes the datasheet's plots from the run
+that the third leaves in build/signoff/orpin.
 
 ```
-make top      # whole circuit at tt: signoff sim signoff/orpin.toml top --corner tt
-make power    # both supply orders, 1 us and 100 us VDD ramps, and a recalibration, at tt
-make check    # pytest, the core's GDS, then signoff run on orpin_core.toml and orpin.toml
+make top        # whole circuit at tt: signoff sim signoff/orpin.toml top --corner tt
+make power      # both supply orders, 1 us and 100 us VDD ramps, and a recalibration, at tt
+make check      # pytest, the core's GDS, then signoff run on orpin_core.toml and orpin.toml
+make datasheet  # the plots in doc/, from build/signoff/orpin
 ```
+
+A single bench runs at one corner with `signoff sim signoff/orpin.toml
+BENCH --corner tt`; the model bench (model) takes about 4.5 minutes of one
+core at each corner, the logic bench (logic) a few seconds and the flow of
+orpin_sar (flow) about a minute on two cores.
 
 The crossing corners are run outside CI by `make crossings`. It runs the
 shortest bench of each block once at each corner of
 corners/orpin_crossings.toml, three runs at a time, and writes the figures
 against their rows into doc/crossings.md, failed runs included.
 
-Both need ngspice with XSPICE d_cosim, Verilator, Magic, Python 3 with numpy and
-pytest, the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command
-that this project needs and does not contain. .ci/run installs the packages
+Both need ngspice with XSPICE d_cosim, Verilator, Icarus Verilog, Magic,
+Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, KLayout, Python 3
+with numpy, pytest and matplotlib, the sky130A PDK under $PDK_ROOT, and
+`signoff`, the sign-off command that this project needs and does not contain. .ci/run installs the packages
 and calls `make check`. Only a last line of SIGNOFF PASS is signed off. A last
 line of SIGNOFF OPEN means that every failing item is on the list of open
 items, signoff/pending, which the run prints.
@@ -159,15 +197,16 @@ The sources are laid out as the next table shows.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block; orpin_analog and orpin wire them |
-| scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`), crossings_table.py, which writes doc/crossings.md, and layout_png.py, which draws the layout picture (`make layout-png`) |
+| scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`), crossings_table.py, which writes doc/crossings.md, layout_png.py, which draws the layout picture (`make layout-png`), and datasheet_plots.py, which draws the datasheet's plots (`make datasheet`) |
 | layout/ | orpin_core.tcl, the Magic script that draws the core (`make layout` writes build/layout/orpin_core.gds) |
-| benches/ | ngspice decks named after the figures that they print; bias_loads.spice and orpin_logic.spice, the bias's gate loads and the circuit with its search logic, which several decks include |
+| benches/ | ngspice decks named after the figures that they print; bias_loads.spice and orpin_logic.spice, the bias's gate loads and the circuit with its search logic, which several decks include; model/, the block decks of the model bench; logic/ and logic.py, the Icarus testbenches of orpin_sar and the command that runs them |
 | rtl/ | orpin_sar and its d_cosim wrapper |
-| orpin/ | measurement code used by the benches (gain error, nonlinearity, offset) |
-| tests/ | tests of the measurement code, of the search in d_cosim and of the typed-out DAC netlist; inputs in tests/cases/ |
+| flow/ | the OpenROAD-flow-scripts configuration and constraints of orpin_sar, and run.py, which runs the flow and prints its slack and violations |
+| orpin/ | measurement code used by the benches (gain error, nonlinearity, offset); model.py, the model, and model_bench.py, the block runs that feed it |
+| tests/ | tests of the measurement code, the model, the datasheet plots, the search in d_cosim and the typed-out DAC netlist; inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | corners/ | the crossing corners, a configuration that includes the sign-off one |
-| doc/ | design review, design failures, the generated crossing results and the picture of the core's layout |
+| doc/ | the datasheet and its plots, design review, design failures, the generated crossing results and the picture of the core's layout |
 
 ## 5 Layout of the core
 
@@ -186,7 +225,7 @@ ends in a dummy finger on its well's net.
 ![orpin_core layout](doc/orpin_core_layout.png)
 
 The picture is generated from the GDS by `make layout-png`. The figures of the
-drawn core are given in the next table, from the CI run on commit 1e1c101
+drawn core are given in the next table, from the CI run on commit 286c35e
 (Section 2).
 
 | Figure | Drawn core | Check |
