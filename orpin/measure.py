@@ -53,19 +53,24 @@ def to_number(path, number, token):
 # DC transfer
 # ----------------------------------------------------------------------------
 
-def read_transfer(path):
+def read_table(path):
+    """Rows of numbers, every row as wide as the first."""
     lines = read_lines(path)
-
     width = len(lines[0][1])
-    if width % 2:
-        raise MeasureError(f"{path}: {width} columns, not pairs of Ix and Iz")
     rows = []
     for number, tokens in lines:
         if len(tokens) != width:
             raise MeasureError(f"{path}: line {number}: {len(tokens)} columns, "
                                f"line {lines[0][0]} has {width}")
         rows.append([to_number(path, number, token) for token in tokens])
-    table = np.array(rows)
+    return np.array(rows)
+
+
+def read_transfer(path):
+    table = read_table(path)
+    width = table.shape[1]
+    if width % 2:
+        raise MeasureError(f"{path}: {width} columns, not pairs of Ix and Iz")
 
     ix = table[:, 0]
     for sweep in range(1, width // 2):

@@ -115,6 +115,13 @@ def write_stimulus(folder, lines, stop_time):
     (folder / "stimulus.spice").write_text(text)
 
 
+def write_input_staircase(folder):
+    """Ix as a staircase through an ammeter, and the times to read each step."""
+    pwl, times, stop = staircase(INPUT_LEVELS)
+    write_stimulus(folder, ["visense x isense_in 0", f"isense isense_in yhold {pwl}"], stop)
+    return times
+
+
 # ----------------------------------------------------------------------------
 # Output files
 # ----------------------------------------------------------------------------
@@ -218,8 +225,7 @@ def write_mirror_inputs(folder, mirrors):
 
 def run_opamp(runner, mirrors):
     write_mirror_inputs(runner.folder, mirrors)
-    pwl, times, stop = staircase(INPUT_LEVELS)
-    write_stimulus(runner.folder, ["visense x isense_in 0", f"isense isense_in yhold {pwl}"], stop)
+    times = write_input_staircase(runner.folder)
     outputs = [f"opamp_{level}.txt" for level in Y_LEVELS]
     runner.run("opamp", DECKS / "opamp.sp", outputs=outputs)
     laws = {}
@@ -264,8 +270,7 @@ def run_noise(runner):
 
 
 def run_transfer(runner):
-    pwl, times, stop = staircase(INPUT_LEVELS)
-    write_stimulus(runner.folder, ["visense x isense_in 0", f"isense isense_in yhold {pwl}"], stop)
+    times = write_input_staircase(runner.folder)
     outputs = [f"transfer_{level}.txt" for level in Y_LEVELS]
     runner.run("transfer", DECKS / "transfer.sp", outputs=outputs)
     transfers = {}
@@ -298,12 +303,14 @@ def sample_blocks(runner):
     mirrors = run_mirrors(runner)
     laws = run_opamp(runner, mirrors)
     dac, currents = run_dac(runner)
-    figures = {}
-    for name, iq in (("mirror_p", 20e-6), ("mirror_n", 20e-6)):
-        figures[name] = float(model.mirror_error(iq, mirrors[name][0]))
-    figures["vos"] = laws[model.Y_CALIBRATION].vos
+    law = laws[model.Y_CALIBRATION]
+    itop, ibot = model.follower_split(0.0, law)
+    figures = {"mirror_p": float(model.mirror_error(itop, mirrors["mirror_p"][0])),
+               "mirror_n": float(model.mirror_error(ibot, mirrors["mirror_n"][0])),
+               "vos":      law.vos}
     figures["lsb"] = dac.lsb
-    figures["weights"] = tuple(weight / (dac.lsb * 2 ** bit) for bit, weight in enumerate(dac.weights))
+    figures["weights"] = tuple(weight / (dac.lsb * 2 ** bit)
+                               for bit, weight in enumerate(dac.weights))
     figures["source"] = dac.source / (dac.lsb * model.CODE_MID)
     figures["half"] = dac.half / dac.lsb
     figures["carry"] = currents[(31, "run")] - currents[(32, "run")] - dac.lsb

@@ -28,6 +28,7 @@ sys.path.insert(0, str(ROOT))
 
 from orpin.measure import (FULL_SCALE, GRID_SLACK, MICRO, MeasureError,
                            read_lines, read_transfer, to_number)
+from orpin.measure import read_table as measure_table
 
 RUN      = ROOT / "build" / "signoff" / "orpin"
 DOC      = ROOT / "doc"
@@ -169,17 +170,10 @@ def limits():
 # ----------------------------------------------------------------------------
 
 def read_table(path):
-    lines = read_lines(path)
-    width = len(lines[0][1])
-    rows = []
-    for number, tokens in lines:
-        if len(tokens) != width:
-            raise MeasureError(f"{path}: line {number}: {len(tokens)} columns, "
-                               f"line {lines[0][0]} has {width}")
-        rows.append([to_number(path, number, token) for token in tokens])
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} line, a curve needs 2 or more")
-    return np.array(rows)
+    table = measure_table(path)
+    if len(table) < 2:
+        raise MeasureError(f"{path}: {len(table)} line, a curve needs 2 or more")
+    return table
 
 
 # wrdata writes a scale column before every vector; all of them must agree.

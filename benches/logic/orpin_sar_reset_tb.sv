@@ -29,17 +29,7 @@ module orpin_sar_reset_tb;
   logic       cmp_clk;
   logic       done;
 
-  orpin_sar dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .good    (good),
-    .cmp     (cmp),
-    .code    (code),
-    .cal     (cal),
-    .rst_cap (rst_cap),
-    .cmp_clk (cmp_clk),
-    .done    (done)
-  );
+  orpin_sar dut (.*);
 
   // ---------------------------------------------------------------------------
   // Inputs
