@@ -42,9 +42,9 @@ The blocks and the signals between them are shown below.
 The table gives every row of the specification and every row of the project's
 own with its worst figure. All were made by the `signoff run` of
 signoff/orpin_core.toml and signoff/orpin.toml that `.ci/run` made on a fresh
-clone of commit 286c35e on 2026-12-25, over the corners tt, ss_cold, ss_hot,
+clone of commit de42dc0 on 2026-12-25, over the corners tt, ss_cold, ss_hot,
 ff_cold and ff_hot; the whole of `.ci/run` (tests, the core's GDS and both
-sign-off runs) took 10 min 31 s of wall-clock time on 8 cores. Both runs
+sign-off runs) took 11 min 8 s of wall-clock time on 8 cores. Both runs
 ended SIGNOFF PASS. Mismatch rows use eight fixed-seed samples at tt. In
 every bench of signoff/orpin.toml the core is the netlist that Magic extracts
 from its GDS, with wiring capacitance, and the other blocks are schematics
@@ -105,7 +105,7 @@ prints before the sign-off runs.
 The sign-off words every row of signoff/orpin.toml "on the schematic", and
 its spec/values.csv gives "schematic" as the netlist of each, although
 orpin_core has its layout and `parasitics = "c"` there. What the decks ran
-was read from their cells.spice: in the CI run on 286c35e all 54 runs of a
+was read from their cells.spice: in the CI run on de42dc0 all 54 runs of a
 bench that holds the core give it as "orpin_core, extracted by Magic" (dc,
 ac, noise, loop, rz, top, power and model; the other benches hold no core).
 The model bench simulates the extracted core only for the transfer that it
@@ -225,7 +225,7 @@ ends in a dummy finger on its well's net.
 ![orpin_core layout](doc/orpin_core_layout.png)
 
 The picture is generated from the GDS by `make layout-png`. The figures of the
-drawn core are given in the next table, from the CI run on commit 286c35e
+drawn core are given in the next table, from the CI run on commit de42dc0
 (Section 2).
 
 | Figure | Drawn core | Check |

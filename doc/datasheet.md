@@ -13,7 +13,7 @@ comparator.
 
 Every figure in this datasheet was made by the `signoff run` of
 signoff/orpin_core.toml and signoff/orpin.toml that `.ci/run` made on a fresh
-clone of commit 286c35e on 2026-12-25 (the CI run), unless a figure names
+clone of commit de42dc0 on 2026-12-25 (the CI run), unless a figure names
 another run. Its corners are tt (5.0 V, 1.8 V, 27 C), ss_cold and ss_hot
 (4.5 V, 1.71 V, -40 C and 125 C, high resistors and capacitors), and ff_cold
 and ff_hot (5.5 V, 1.89 V, -40 C and 125 C, low resistors and capacitors).
@@ -215,9 +215,9 @@ source and half unit, and the comparator offset about the corner's own
 values, and the yield is the share whose offset after calibration is within
 0.5 uA at every Y. The spreads come from the bench's own block runs with the
 kit's mismatch switch on, over 16 fixed seeds at the same corner. At tt they
-are 1.42 % (top mirror at Iq), 0.70 % (bottom mirror), 3.2 mV (Vos), 3.0 %
+are 1.41 % (top mirror at Iq), 0.69 % (bottom mirror), 3.2 mV (Vos), 3.0 %
 (LSB), 0.011 uA (carry step) and 3.7 mV (comparator), one sigma. At tt the
-residual offsets have a sigma of 0.076 uA and lie from -0.125 to +0.159 uA. The
+residual offsets have a sigma of 0.076 uA and lie from -0.123 to +0.156 uA. The
 dynamic range is a 100 uA peak sine over the output noise from 1 kHz to
 1 MHz.
 
