@@ -262,7 +262,8 @@ now cover them. R14 is in Section 2.
        holds their ratio to at most 0.5 at every corner. The follower split
        comes from orpin_opamp alone with ammeters on sup_hi and sup_lo, each
        mirror's ratio from that mirror alone, and the transfer it is compared
-       with from a separate run of the whole circuit with the extracted core.
+       with from a separate run of the dc bench's deck, the whole circuit with
+       the extracted core.
        The planted fault dac_reference_half doubles the DAC step, and the
        model's printed LSB and code-32 current follow it.
      - model bench, rows model_agreement and model_against_null at every

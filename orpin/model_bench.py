@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orpin import model
+from orpin import measure, model
 
 ROOT        = Path(__file__).resolve().parent.parent
 DECKS       = ROOT / "benches" / "model"
@@ -106,7 +106,7 @@ def staircase(levels):
 
 MIRROR_LEVELS = [0.1e-6, 0.2e-6, 0.5e-6, 1e-6, 2e-6] + [step * 5e-6 for step in range(1, 27)]
 INPUT_LEVELS  = [step * 5e-6 for step in range(-22, 23)]
-Y_LEVELS      = (1.8, 2.1, 2.4)
+Y_LEVELS      = (1.8, 2.1, 2.4, 2.5)   # as the dc bench steps Y
 SEEDS         = tuple(range(1, 17))
 
 
@@ -270,15 +270,18 @@ def run_noise(runner):
 
 
 def run_transfer(runner):
-    times = write_input_staircase(runner.folder)
-    outputs = [f"transfer_{level}.txt" for level in Y_LEVELS]
-    runner.run("transfer", DECKS / "transfer.sp", outputs=outputs)
-    transfers = {}
-    for level, output in zip(Y_LEVELS, outputs):
-        ix, iz = sampled(runner.folder / output, 2, times)
-        keep = np.abs(ix) <= model.FULL_SCALE * (1 + 1e-6)
-        transfers[level] = (ix[keep], iz[keep])
-    return transfers
+    """The dc bench's own transfer of the whole circuit, one sweep for each Y level."""
+    runner.run("dc", ROOT / "benches" / "dc.sp", outputs=["transfer.txt"])
+    path = runner.folder / "transfer.txt"
+    try:
+        ix, sweeps = measure.read_transfer(path)
+    except measure.MeasureError as error:
+        raise BenchError(str(error))
+    if len(sweeps) != len(Y_LEVELS):
+        raise BenchError(f"{path}: {len(sweeps)} sweeps, the dc bench steps Y over "
+                         f"{len(Y_LEVELS)} levels")
+    keep = np.abs(ix) <= model.FULL_SCALE * (1 + 1e-6)
+    return {level: (ix[keep], iz[keep]) for level, iz in zip(Y_LEVELS, sweeps)}
 
 
 # ----------------------------------------------------------------------------

@@ -30,7 +30,7 @@ vbot    bot_in 0      0
 xamp    y x x sup_hi sup_lo vdd 0 nbias pbias orpin_opamp
 
 .control
-foreach level 1.8 2.1 2.4
+foreach level 1.8 2.1 2.4 2.5
   alter vy dc=$level
   alter vswitch dc=$level
   tran 50n $&stop_time 0 100n

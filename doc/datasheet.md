@@ -186,9 +186,10 @@ alone with ammeters on its followers' drains, each mirror's output against
 its input current from that mirror alone, the DAC's bit weights, half unit
 and code-32 residue from orpin_dac alone, the comparator's offset by
 bisection, the shift of the ZI current from 1.0 V to 2.5 V from the rz deck,
-and the output noise density from the noise deck. The transfer of the whole
-circuit with the extracted core, at Y = 1.8, 2.1 and 2.4 V, is simulated
-separately and is used only for the comparison.
+and the output noise density from the noise deck. The transfer that the
+model is compared with is a separate run of the dc bench's own deck, the
+whole circuit with the extracted core at Y = 1.8, 2.1, 2.4 and 2.5 V, and no
+parameter is taken from it.
 
 The table gives the parameters and the model's figures at each corner.
 
