@@ -42,9 +42,9 @@ The blocks and the signals between them are shown below.
 The table gives every row of the specification and every row of the project's
 own with its worst figure. All were made by the `signoff run` of
 signoff/orpin_core.toml and signoff/orpin.toml that `.ci/run` made on a fresh
-clone of commit de42dc0 on 2026-12-25, over the corners tt, ss_cold, ss_hot,
+clone of commit e9fea19 on 2026-12-25, over the corners tt, ss_cold, ss_hot,
 ff_cold and ff_hot; the whole of `.ci/run` (tests, the core's GDS and both
-sign-off runs) took 11 min 8 s of wall-clock time on 8 cores. Both runs
+sign-off runs) took 10 min 17 s of wall-clock time on 8 cores. Both runs
 ended SIGNOFF PASS. Mismatch rows use eight fixed-seed samples at tt. In
 every bench of signoff/orpin.toml the core is the netlist that Magic extracts
 from its GDS, with wiring capacitance, and the other blocks are schematics
@@ -70,7 +70,7 @@ prints before the sign-off runs.
 | function | at most 6 uA | 0.135 uA | ff_hot | top | extracted core, whole circuit |
 | stability | at least 45 deg | 66.3 deg | ff_hot | loop | extracted core |
 | startup | at most 10 us | 3.93 us | ss_hot | startup | schematic (orpin_bias) |
-| model_agreement | at most 0.6 uA | 0.0146 uA | ff_hot | model | model against the extracted core |
+| model_agreement | at most 0.6 uA | 0.0118 uA | ff_hot | model | model against the extracted core |
 | calibration_yield (stretch) | at least 99 % | 100 % | every corner | model | model |
 | dynamic_range (stretch) | at least 74 dB | 78.7 dB | ff_hot | model | model, noise estimated from .noise |
 | logic_bench | 0 failures | 0 | | logic | RTL in Icarus |
@@ -79,7 +79,7 @@ prints before the sign-off runs.
 | hold_slack | at least 0 ns | 0.123 ns | fast Liberty corner | flow | routed netlist |
 | route_violations | 0 | 0 | | flow | routed netlist |
 | core_gain | at most 0.5 % | 0.0144 % | ff_hot | core | extracted core alone, ideal bias |
-| model_against_null | at most 0.5 | 0.137 | ss_hot | model | model against the extracted core |
+| model_against_null | at most 0.5 | 0.132 | ss_hot | model | model against the extracted core |
 | rz_output | at least 50 MOhm | 97.4 MOhm | ff_hot | rz | extracted core |
 | dac_lsb | 0.2125 to 0.2875 uA | 0.232 to 0.281 uA | ss_hot, ff_cold | dac | schematic (orpin_dac, orpin_bias) |
 | dac_span | at least 6.8 uA | 7.20 uA | ss_hot | dac | schematic |
@@ -105,7 +105,7 @@ prints before the sign-off runs.
 The sign-off words every row of signoff/orpin.toml "on the schematic", and
 its spec/values.csv gives "schematic" as the netlist of each, although
 orpin_core has its layout and `parasitics = "c"` there. What the decks ran
-was read from their cells.spice: in the CI run on de42dc0 all 54 runs of a
+was read from their cells.spice: in the CI run on e9fea19 all 54 runs of a
 bench that holds the core give it as "orpin_core, extracted by Magic" (dc,
 ac, noise, loop, rz, top, power and model; the other benches hold no core).
 The model bench simulates the extracted core only for the transfer that it
@@ -173,9 +173,9 @@ make datasheet  # the plots in doc/, from build/signoff/orpin
 ```
 
 A single bench runs at one corner with `signoff sim signoff/orpin.toml
-BENCH --corner tt`; the model bench (model) takes about 4.5 minutes of one
-core at each corner, the logic bench (logic) a few seconds and the flow of
-orpin_sar (flow) about a minute on two cores.
+BENCH --corner tt`. On commit e9fea19 the model bench (model) took 4 min 5 s
+at tt on one core and the logic bench (logic) 1.3 s; the flow of orpin_sar
+(flow) took 66 s on two cores in the CI run.
 
 The crossing corners are run outside CI by `make crossings`. It runs the
 shortest bench of each block once at each corner of
@@ -225,7 +225,7 @@ ends in a dummy finger on its well's net.
 ![orpin_core layout](doc/orpin_core_layout.png)
 
 The picture is generated from the GDS by `make layout-png`. The figures of the
-drawn core are given in the next table, from the CI run on commit de42dc0
+drawn core are given in the next table, from the CI run on commit e9fea19
 (Section 2).
 
 | Figure | Drawn core | Check |

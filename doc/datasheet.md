@@ -13,7 +13,7 @@ comparator.
 
 Every figure in this datasheet was made by the `signoff run` of
 signoff/orpin_core.toml and signoff/orpin.toml that `.ci/run` made on a fresh
-clone of commit de42dc0 on 2026-12-25 (the CI run), unless a figure names
+clone of commit e9fea19 on 2026-12-25 (the CI run), unless a figure names
 another run. Its corners are tt (5.0 V, 1.8 V, 27 C), ss_cold and ss_hot
 (4.5 V, 1.71 V, -40 C and 125 C, high resistors and capacitors), and ff_cold
 and ff_hot (5.5 V, 1.89 V, -40 C and 125 C, low resistors and capacitors).
@@ -127,7 +127,7 @@ rows use eight fixed-seed samples at tt.
 | function | at most 6 uA | 0.135 uA | ff_hot | top | extracted core, whole circuit |
 | stability | at least 45 deg | 66.3 deg | ff_hot | loop | extracted core |
 | startup | at most 10 us | 3.93 us | ss_hot | startup | schematic |
-| model_agreement | at most 0.6 uA | 0.0146 uA | ff_hot | model | model against the extracted core |
+| model_agreement | at most 0.6 uA | 0.0118 uA | ff_hot | model | model against the extracted core |
 | calibration_yield (stretch) | at least 99 % | 100 % | every corner | model | model |
 | dynamic_range (stretch) | at least 74 dB | 78.7 dB | ff_hot | model | model, noise estimated from .noise |
 | logic_bench | 0 failures | 0 | | logic | RTL in Icarus |
@@ -136,7 +136,7 @@ rows use eight fixed-seed samples at tt.
 | hold_slack | at least 0 ns | 0.123 ns | fast Liberty corner | flow | routed netlist |
 | route_violations | 0 | 0 | | flow | routed netlist |
 | core_gain | at most 0.5 % | 0.0144 % | ff_hot | core | extracted core alone, ideal bias |
-| model_against_null | at most 0.5 | 0.137 | ss_hot | model | model against the extracted core |
+| model_against_null | at most 0.5 | 0.132 | ss_hot | model | model against the extracted core |
 | rz_output | at least 50 MOhm | 97.4 MOhm | ff_hot | rz | extracted core |
 | dac_lsb | 0.2125 to 0.2875 uA | 0.232 to 0.281 uA | ss_hot, ff_cold | dac | schematic |
 | dac_span | at least 6.8 uA | 7.20 uA | ss_hot | dac | schematic |
@@ -204,8 +204,8 @@ The table gives the parameters and the model's figures at each corner.
 | DAC current at code 32 (uA) | -0.041 | -0.169 | -0.003 | -0.062 | 0.098 |
 | ZI current shift, 2.5 V to 1.0 V (uA) | -0.0027 | -0.0050 | -0.0027 | -0.0103 | -0.0154 |
 | output noise, 1 kHz to 1 MHz (nA rms) | 6.68 | 5.67 | 6.92 | 6.64 | 8.21 |
-| dc_error_ua, model against transistors (uA) | 0.0017 | 0.0039 | 0.0042 | 0.0021 | 0.0146 |
-| null_error_ua, Iz = Ix against transistors (uA) | 0.045 | 0.176 | 0.030 | 0.067 | 0.136 |
+| dc_error_ua, model against transistors (uA) | 0.0031 | 0.0035 | 0.0046 | 0.0024 | 0.0118 |
+| null_error_ua, Iz = Ix against transistors (uA) | 0.047 | 0.178 | 0.035 | 0.069 | 0.133 |
 | calibration yield (%) | 100 | 100 | 100 | 100 | 100 |
 | dynamic range (dB) | 80.5 | 81.9 | 80.2 | 80.5 | 78.7 |
 

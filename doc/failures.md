@@ -324,5 +324,6 @@ here because each one hid or faked a result for a while.
 | power | good's rise was read from 0 where good followed VDDL up, or was already high when VDDL settled, and printed as 0 us | good is read only after VDDL has settled, and is given that time when it is already high |
 | dc | every point of the DC sweep needed gmin stepping in the class-AB loop, 100 s for one Y at tt on the extracted core and about 7 minutes a corner, and the same happened in the schematic | Ix ramps at 0.2 uA/us in a transient; the transfer agrees with the DC sweep within 3 nA at tt (gain error 0.0059 against 0.0070 %, INL 1.3 against 1.8 nA), and the bench takes 23 s |
 | good | the ramp always went to 5.5 V and never used the corner's VDD, so `signoff run` of the CI run on commit 85f1daa ended in an error on good_hold and good_rise | VDD ramps to the corner's supply, holds 100 us, and good must be high over the last 10 us of the hold; thresholds after the fix on commit 4528d19, `signoff sim signoff/orpin.toml good --corner C`: rising 3.34 to 4.04 V, falling 3.01 to 3.73 V |
-| model | the mirror decks swept their input current in a DC sweep, which took a gmin-stepped operating point at every step, a minute a mirror; a ramp fast enough to avoid that lost up to 30 nA to the charge of the mirrors' input gates | the inputs and Ix are staircases held 5 us a step and read at the end of each step; the mirrors then agreed with the DC sweep within 1 nA at tt |
+| model | the mirror decks swept their input current in a DC sweep, which took a gmin-stepped operating point at every step, a minute a mirror; a ramp fast enough to avoid that lost up to 30 nA to the charge of the mirrors' input gates | the inputs and Ix are staircases held 5 us a step and read at the end of each step; in runs of the mirror deck at tt by hand before commit c871c22, the mirrors then agreed with the DC sweep within 1 nA |
 | model | the mirror curves began at 1 uA and were held flat below it, so at ss_cold, where the idle follower carries 0.6 uA at 110 uA of input, the model's error reached 0.276 uA against 0.176 uA for Iz = Ix (`signoff sim -j 5 signoff/orpin.toml model` on the working tree before commit c871c22) | steps from 0.1 uA and the origin added to each mirror curve; the same bench at ss_cold then gave 0.0039 uA against 0.176 uA |
+| model | the model bench compared the model with a transfer from its own copy of the dc bench's netlist, stepped instead of ramped | it runs the dc bench's deck itself; against that transfer, in the CI run on e9fea19, the model's error is 0.0024 to 0.0118 uA and its ratio to the null model's 0.020 to 0.132 |
