@@ -58,17 +58,38 @@ save i(vzmeas) i(vsense) i(vdd) i(vddl) good_a cal_a done_a code5_a code4_a code
 save xdut.xdut.xanalog.cap xdut.xdut.xanalog.vref
 run
 
-* ngspice computes on after a failed measure, so every figure below rests on
-* these, and none is printed unless the search ended before the windows.
+* ----------------------------------------------------------------------------
+* Sequence
+* ----------------------------------------------------------------------------
+
+* Edges are counted on the sampled vectors rather than with meas, because a
+* failed meas keeps its old value and a missing edge must show as a count.
+* A search undone before the windows (good falling after done) leaves the
+* untrimmed offset at Z, so no figure is printed unless the one search has
+* ended before 104 us and done stays high and cal low to the end of the run.
+let last     = length(time) - 1
+let before   = last - 1
+let done_hi  = v(done_a) gt 0.9
+let cal_hi   = v(cal_a) gt 0.9
+let searches = floor(mean(done_hi[1,$&last] gt done_hi[0,$&before]) * last + 0.5)
+let starts   = floor(mean(cal_hi[1,$&last] gt cal_hi[0,$&before]) * last + 0.5)
+print searches starts
+
+let done_at    = vecmax(time * (1 - done_hi))
+let done_holds = (done_hi[$&last] gt 0) * (done_at lt 104u)
+let cal_idle   = vecmax(cal_hi * (time gt done_at)) lt 1
+let sequence   = (searches eq 1) * (starts eq 1) * done_holds * cal_idle
+print sequence
+
 * good follows VDDL up while VDDL is under a threshold, so it is timed only
-* after VDDL has settled.
+* after VDDL has settled
 meas tran good_s when v(good_a)=0.9 rise=1 td=2u
 meas tran cal_s  when v(cal_a)=0.9 rise=1
 meas tran done_s when v(done_a)=0.9 rise=1
 let precal_from = cal_s - 4u
 let precal_to = cal_s - 0.5u
 
-if done_s < 104u
+if sequence > 0.5
   let search_us = (done_s - good_s) * 1e6
   print search_us
 
@@ -141,7 +162,7 @@ if done_s < 104u
   setscale cal_done cal_time
   wrdata calibration.txt cal_cap cal_vref cal_code cal_done
 else
-  echo "calibration had not ended when the measurement windows began"
+  echo "the search did not end once before the windows, or was undone after it"
 end
 .endc
 .end
