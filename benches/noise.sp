@@ -64,10 +64,27 @@ foreach code 32 63
   if out_rms_na > $worst_rms
     set worst_rms = "$&out_rms_na"
     set worst_curve = {$curplot}.current_density
+    set worst_code = $code
   end
 end
 if $worst_rms >= 0
   wrdata noise.txt $worst_curve
+end
+
+* ----------------------------------------------------------------------------
+* Contributors
+* ----------------------------------------------------------------------------
+
+* The noisier code is run again with each device's share integrated over
+* the band. sqrnoise keeps the shares squared, so a device that the kit gives
+* negative thermal noise shows as a negative power instead of nan.
+if $worst_rms >= 0
+  if $worst_code = 32
+    alter vlow dc=0
+  end
+  set sqrnoise
+  noise v(z,zref) isense dec 20 1k 1meg 1
+  print all > contributors.txt
 end
 .endc
 .end

@@ -172,6 +172,84 @@ def offset(path):
 
 
 # ----------------------------------------------------------------------------
+# Noise contributors
+# ----------------------------------------------------------------------------
+
+NOISE_TOTAL     = "onoise_total"
+Z_LOAD          = 2e3    # ohm; its 1 pF adds under 0.01 % to the admittance by 1 MHz
+CONTRIBUTORS    = 10
+SHARE_SLACK     = 0.01   # the device shares must add up to the total within this
+
+
+def read_shares(path):
+    """Integrated output noise power of each device, from ngspice's
+    print all of a noise run with sqrnoise set."""
+    values = {}
+    for number, tokens in read_lines(path):
+        if len(tokens) != 3 or tokens[1] != "=":
+            raise MeasureError(f"{path}: line {number}: expected 'name = value'")
+        values[tokens[0]] = to_number(path, number, tokens[2])
+    if NOISE_TOTAL not in values:
+        raise MeasureError(f"{path}: no {NOISE_TOTAL} line")
+
+    # A MOS share is onoise_total.m.NAME and its parts NAME.id, NAME.1overf;
+    # a resistor share is onoise_total_r.NAME and its parts NAME_thermal.
+    names = [name for name in values
+             if name.startswith(NOISE_TOTAL + ".") or name.startswith(NOISE_TOTAL + "_")]
+    parents = set()
+    for name in names:
+        for mark in (".", "_"):
+            head = name.rpartition(mark)[0]
+            if head in values and head != NOISE_TOTAL:
+                parents.add(head)
+    parts = {name for name in names
+             if any(name.startswith(parent) and name != parent and name[len(parent)] in "._"
+                    for parent in parents)}
+    shares = {name: values[name] for name in names if name not in parts}
+    if not shares:
+        raise MeasureError(f"{path}: no device shares")
+
+    total = values[NOISE_TOTAL]
+    if total <= 0 or abs(sum(shares.values()) - total) > SHARE_SLACK * total:
+        raise MeasureError(f"{path}: the device shares add up to "
+                           f"{sum(shares.values()):.6g}, not {NOISE_TOTAL} {total:.6g}")
+    return total, shares
+
+
+def device_name(share):
+    """xdut.xcore.x10 for onoise_total.m.xdut.xcore.x10.msky130_fd_pr__nfet_g5v0d10v5."""
+    name = share[len(NOISE_TOTAL) + 1:]
+    if name[:2] in ("m.", "r."):
+        name = name[2:]
+    head, _, last = name.rpartition(".")
+    return head if head and "__" in last else name
+
+
+def to_current_na(power):
+    return math.copysign(math.sqrt(abs(power)) / Z_LOAD * 1e9, power)
+
+
+def noise(path):
+    total, shares = read_shares(path)
+    positive = sum(value for value in shares.values() if value > 0)
+    negative = [(name, value) for name, value in shares.items() if value < 0]
+
+    ranked = sorted(shares.items(), key=lambda item: abs(item[1]), reverse=True)
+    lines = [f"contributor {device_name(name)} {to_current_na(value):.4g} nA"
+             for name, value in ranked[:CONTRIBUTORS]]
+    lines += [f"negative {device_name(name)} {to_current_na(value):.4g} nA"
+              for name, value in negative]
+
+    figures = {
+        "contributors_rms_na":  to_current_na(total),
+        "positive_rms_na":      to_current_na(positive),
+        "negative_hidden_pct":  100 * (math.sqrt(positive / total) - 1),
+        "negative_count":       len(negative),
+    }
+    return figures, lines
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -188,12 +266,17 @@ def main(argv=None):
     commands.add_parser("transfer").add_argument("file")
     commands.add_parser("settled").add_argument("file")
     commands.add_parser("offset").add_argument("file")
+    commands.add_parser("noise").add_argument("file")
 
     try:
         arguments = parser.parse_args(argv)
         measure = {"transfer": transfer, "settled": settled,
-                   "offset": offset}[arguments.command]
+                   "offset": offset, "noise": noise}[arguments.command]
         figures = measure(arguments.file)
+        if isinstance(figures, tuple):
+            figures, lines = figures
+            for line in lines:
+                print(line)
     except MeasureError as error:
         print(f"orpin.measure: {error}", file=sys.stderr)
         return 1

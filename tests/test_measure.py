@@ -111,6 +111,47 @@ def test_offset_uncalibrated():
 # Refused inputs
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Noise contributors
+# ----------------------------------------------------------------------------
+
+def noise_report(case):
+    code, stdout, stderr = measure("noise", str(CASES / case))
+    assert code == 0, stderr
+    rows, values = [], {}
+    for line in stdout.splitlines():
+        tokens = line.split()
+        if tokens[1] == "=":
+            values[tokens[0]] = float(tokens[2])
+        else:
+            rows.append((tokens[0], tokens[1], float(tokens[2])))
+    return rows, values
+
+
+# 4e-12 V^2 over the 2 kOhm load is 1 nA, so the two shares are 1 and 2 nA
+@pytest.mark.parametrize("case", ["noise_basic.txt", "noise_reversed.txt"])
+def test_noise_contributors(case):
+    rows, values = noise_report(case)
+    assert rows == [("contributor", "xdut.xcore.xrz.rbody", 2.0),
+                    ("contributor", "xdut.xcore.xm1", 1.0)]
+    assert values["contributors_rms_na"] == pytest.approx(5 ** 0.5, rel=TIGHT)
+    assert values["positive_rms_na"] == pytest.approx(5 ** 0.5, rel=TIGHT)
+    assert values["negative_hidden_pct"] == pytest.approx(0, abs=TIGHT)
+    assert values["negative_count"] == 0
+
+
+def test_noise_negative_share():
+    rows, values = noise_report("noise_negative.txt")
+    assert rows == [("contributor", "xdut.xcore.xrz.rbody", 2.0),
+                    ("contributor", "xdut.xcore.xm1", 1.0),
+                    ("contributor", "xdut.xtg_load.xn", -0.5),
+                    ("negative", "xdut.xtg_load.xn", -0.5)]
+    assert values["contributors_rms_na"] == pytest.approx(19 ** 0.5 / 2, rel=TIGHT)
+    assert values["positive_rms_na"] == pytest.approx(5 ** 0.5, rel=TIGHT)
+    assert values["negative_hidden_pct"] == pytest.approx(100 * ((20 / 19) ** 0.5 - 1), rel=1e-5)
+    assert values["negative_count"] == 1
+
+
 @pytest.mark.parametrize("command, case, message", [
     ("transfer", "no_such_file.txt",       "cannot read"),
     ("transfer", "transfer_empty.txt",     "empty"),
@@ -140,6 +181,12 @@ def test_offset_uncalibrated():
     ("offset",   "power_step.txt",         "line 6: unknown label 'step'"),
     ("offset",   "power_missing.txt",      "no precal lines"),
     ("offset",   "power_garbled.txt",      "line 4: '0.2u' is not a number"),
+    ("noise",    "no_such_file.txt",       "cannot read"),
+    ("noise",    "noise_empty.txt",        "empty"),
+    ("noise",    "noise_garbled.txt",      "line 3: 'four' is not a number"),
+    ("noise",    "noise_nan.txt",          "line 6: '-nan' is not finite"),
+    ("noise",    "noise_no_total.txt",     "no onoise_total line"),
+    ("noise",    "noise_unbalanced.txt",   "the device shares add up to 2e-11"),
 ])
 def test_refused(command, case, message):
     code, stdout, stderr = measure(command, str(CASES / case))
