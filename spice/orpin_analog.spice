@@ -20,7 +20,7 @@ xtg_cap      zi  cap  calh  calhb vdd vss orpin_tgate
 xtg_reset    cap vref rsth  rsthb vdd vss orpin_tgate
 
 * integrator and comparator
-xcap  cap vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF, 5 mV a 0.1 uA step over 2 us
+xcap  cap vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF, 50 mV for 0.1 uA over 2 us
 xvref vref vddl vss orpin_vref
 xcmp  cap vref cmp_clk cmp vddl vss orpin_comparator
 
