@@ -64,10 +64,12 @@ let span_ua        = (upper + lower - abs(upper - lower)) / 2
 let carry_error_ua = ($code31 - $code32) * 1e6 - lsb_ua
 let zi_shift_ua    = abs($code32run - $code32) * 1e6
 let half_ua        = ($code32half - $code32) * 1e6
+let half_ratio     = half_ua / lsb_ua
 echo "lsb_ua = $&lsb_ua"
 echo "span_ua = $&span_ua"
 echo "carry_error_ua = $&carry_error_ua"
 echo "zi_shift_ua = $&zi_shift_ua"
 echo "half_ua = $&half_ua"
+echo "half_ratio = $&half_ratio"
 .endc
 .end
