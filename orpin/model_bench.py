@@ -2,7 +2,9 @@
 # model_bench.py  Block runs that feed the model, and its figures
 # ============================================================================
 
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -36,6 +38,20 @@ class BenchError(Exception):
 # Runs
 # ----------------------------------------------------------------------------
 
+# ngspice reads $ROOT literally, so a project file that names it is written
+# into the run folder with the root filled in, where .include finds it ahead
+# of the source path.
+def write_rooted(folder, relative):
+    try:
+        text = (ROOT / relative).read_text()
+    except OSError as error:
+        raise BenchError(f"{relative}: unreadable ({error.strerror})")
+    target = Path(folder) / relative
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text))
+    return target
+
+
 class Runner:
     def __init__(self, folder, header, netlist):
         self.folder  = Path(folder)
@@ -47,8 +63,10 @@ class Runner:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICE_INIT.format(root=ROOT))
 
-    def run(self, name, deck, header=None, lines=(), outputs=()):
+    def run(self, name, deck, header=None, lines=(), outputs=(), rooted=()):
         """Run DECK (a file under benches/) as NAME in the run folder."""
+        for relative in rooted:
+            write_rooted(self.folder, relative)
         text = Path(deck).read_text().splitlines()
         title, body = text[0], text[1:]
         source = [title,
@@ -252,9 +270,12 @@ def run_comparator(runner):
     return read_comparator(runner.folder / "comparator.txt")
 
 
+# The rz deck's Iz is -i(vzforce), the current into Z, so its z_shift_ua is
+# the current out of Z at 2.5 V less that at 1.0 V. The model needs the
+# extra current out of ZI at 1.0 V, so the sign is turned.
 def run_rz(runner):
     log = runner.run("rz", ROOT / "benches" / "rz.sp")
-    return printed(log, "z_shift_ua", "rz.log")[-1] * 1e-6
+    return -printed(log, "z_shift_ua", "rz.log")[-1] * 1e-6
 
 
 def run_noise(runner):
@@ -296,6 +317,28 @@ def mismatch_header(header, seed, folder):
         if text.count(old) != 1:
             raise BenchError(f"{header}: expected one '{old.strip()}'")
         text = text.replace(old, new)
+    path = Path(folder) / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def header_temperature(header):
+    """The temperature that a corner's header sets with its one .temp line."""
+    text = Path(header).read_text()
+    found = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"{header}: expected one '.temp' line, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{header}: '.temp {found[0]}' is not a temperature")
+
+
+def temperature_header(header, temperature, folder):
+    """The corner's header at another temperature, all else kept."""
+    header_temperature(header)
+    text = re.sub(r"(?im)^\.temp\s+\S+\s*$", f".temp {temperature:g}", Path(header).read_text())
+    Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / "header.spice"
     path.write_text(text)
     return path
@@ -356,6 +399,21 @@ def spreads(folder, header, netlist):
 
 
 # ----------------------------------------------------------------------------
+# Nominal corner
+# ----------------------------------------------------------------------------
+
+def block_corner(runner, noise=True):
+    """The model's parameters from one nominal run of every block."""
+    mirrors = run_mirrors(runner)
+    laws = run_opamp(runner, mirrors)
+    dac, _ = run_dac(runner)
+    return model.Corner(laws=laws, mirror_p=mirrors["mirror_p"][0],
+                        mirror_n=mirrors["mirror_n"][0], dac=dac,
+                        z_shift=run_rz(runner), cmp_offset=run_comparator(runner),
+                        noise_rms=run_noise(runner) if noise else math.nan)
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -374,13 +432,7 @@ def main():
 
     try:
         nominal = Runner(folder / "nominal", header, netlist)
-        mirrors = run_mirrors(nominal)
-        laws = run_opamp(nominal, mirrors)
-        dac, _ = run_dac(nominal)
-        corner = model.Corner(laws=laws, mirror_p=mirrors["mirror_p"][0],
-                              mirror_n=mirrors["mirror_n"][0], dac=dac,
-                              z_shift=run_rz(nominal), cmp_offset=run_comparator(nominal),
-                              noise_rms=run_noise(nominal))
+        corner = block_corner(nominal)
         transfers = run_transfer(nominal)
         spread, carry = spreads(folder / "mismatch", header, netlist)
         model_error, null_error = model.dc_error(corner, transfers)
@@ -392,7 +444,8 @@ def main():
     np.savetxt(folder / "residuals.txt", worst * model.MICRO, fmt="%.6f")
 
     # parameters from the block runs
-    law = laws[model.Y_CALIBRATION]
+    dac = corner.dac
+    law = corner.laws[model.Y_CALIBRATION]
     itop, ibot = model.follower_split(0.0, law)
     report("iq_ua", itop * model.MICRO)
     report("vos_mv", law.vos * 1e3)
@@ -401,7 +454,7 @@ def main():
     report("lsb_ua", dac.lsb * model.MICRO)
     report("half_ua", dac.half * model.MICRO)
     report("code32_ua", dac.current(model.CODE_MID) * model.MICRO)
-    report("z_shift_ua", corner.z_shift * model.MICRO)
+    report("cal_shift_ua", corner.z_shift * model.MICRO)
     report("cmp_offset_mv", corner.cmp_offset * 1e3)
     report("noise_rms_na", corner.noise_rms * 1e9)
 

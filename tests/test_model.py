@@ -161,6 +161,28 @@ def test_z_shift_enters_the_search():
     assert model.calibrate(corner(z_shift=-LSB)) == 31
 
 
+class RzRun:
+    """The rz deck's printout for a Z that pushes i0 out, shunted by r to ground."""
+
+    def __init__(self, i0, r):
+        self.i0, self.r = i0, r
+
+    def run(self, name, deck, **_):
+        # ngspice's i(vzforce) is the current out of Z into the forcing source
+        def iz(volts):
+            return -(self.i0 - volts / self.r)
+        return f"z_shift_ua = {(iz(1.0) - iz(2.5)) * 1e6:.6e}\n"
+
+
+def test_z_shift_from_the_rz_deck_has_the_sign_of_a_shunt():
+    # A shunt to ground draws 1.5 V / r less at 1.0 V than at 2.5 V, so
+    # that much more flows from ZI into CAP than into the load.
+    r = 1.5 / (0.7 * LSB)
+    z_shift = model_bench.run_rz(RzRun(10e-6, r))
+    assert z_shift == pytest.approx(1.5 / r, rel=1e-6)
+    assert model.calibrate(corner(z_shift=z_shift)) == 33
+
+
 def spreads(cmp_offset=0.0):
     return model.Spreads(mirror_p=1e-3, mirror_n=1e-3, vos=1e-4, lsb=0.01,
                          weights=(0.01,) * 6, source=0.002, half=0.01, cmp_offset=cmp_offset)
