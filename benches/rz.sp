@@ -39,7 +39,9 @@ xloadcmp  cmp  0 0 vddl vddl cmp_in  sky130_fd_sc_hd__buf_1
 xloadgood good 0 0 vddl vddl good_in sky130_fd_sc_hd__buf_1
 
 .control
-* current out of Z at the run-mode level and at the calibration level
+* current from the forcing source into Z, at the run-mode level and at the
+* calibration level, so z_shift_ua is the current out of Z at 2.5 V less that
+* at 1.0 V
 op
 set iz_run = "$&i(vzforce)"
 alter vzforce dc=1.0
