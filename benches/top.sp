@@ -75,9 +75,11 @@ let searches = floor(mean(done_hi[1,$&last] gt done_hi[0,$&before]) * last + 0.5
 let starts   = floor(mean(cal_hi[1,$&last] gt cal_hi[0,$&before]) * last + 0.5)
 print searches starts
 
+* cal falls on the clock edge that raises done, and at 1.89 V it can still
+* read high just after done does, so cal is read from 10 ns after that edge.
 let done_at    = vecmax(time * (1 - done_hi))
 let done_holds = (done_hi[$&last] gt 0) * (done_at lt 104u)
-let cal_idle   = vecmax(cal_hi * (time gt done_at)) lt 1
+let cal_idle   = vecmax(cal_hi * (time gt done_at + 10n)) lt 1
 let sequence   = (searches eq 1) * (starts eq 1) * done_holds * cal_idle
 print sequence
 
