@@ -77,14 +77,19 @@ xvgsf    vgsgate pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1
 xvgs     vgsgate vgstop  vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ short and narrow, see above
 xvgsfol  vgsdrn  vgsgate vgstop  vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=2 as=2 pd=9 ps=9                   $ follower, puts the vgs of xvgs on xrvgs
 xrvgs    vgstop  vss     vss           sky130_fd_pr__res_high_po    w=0.5 l=474                                        $ 320 kOhm, 3 uA at tt
-xvgsload vgsdrn  vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ turns the 3 uA around
-xvgsout  vgsoutc vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2 as=2 pd=9 ps=9                   $ matches xvgsload
+xvgsload vgsdrn  vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 nf=1 ad=6 as=6 pd=25 ps=25               $ turns the 3 uA around; long, see below
+xvgsout  vgsoutc vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 nf=1 ad=6 as=6 pd=25 ps=25               $ matches xvgsload
 xvgsoutc ndac    pcasin  vgsoutc vgsoutc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                 $ cascode in its own n-well on its source, see below
 
 * xvgsoutc has up to 4 V across it at 5.5 V. Its n-well on its source
 * returns its impact-ionisation current through xvgsout, so the LSB moves
 * 0.4 % from 4.4 to 5.6 V at ss and -40 C, and with no diode under it the
 * reference is up from 2.4 V at sf and -40 C.
+
+* The power-good threshold follows the mismatch of xvgsload and xvgsout. At
+* 4/4 the pair moved it by 49 mV at 1 sigma at ss and -40 C, and at 12/12 it
+* moves it by 16 mV. The longer pair also loses less to channel-length
+* modulation, so the LSB is up to 0.5 % higher at -40 C than at 4/4.
 
 * ndac, twelve DAC units at 3 uA
 xndac1a  ndacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
@@ -130,25 +135,30 @@ xpdac4   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 n
 * Power good
 * ----------------------------------------------------------------------------
 
-* VDD threshold, 3.68 V at tt and 3.42 V to 4.05 V over the corners, with
-* 0.25 V to 0.31 V of hysteresis. Once good is up, xhyst shorts xrhyst and
-* the sense current rises by a ninth, so low stays near vss while a trial
-* code pulls pdac down. xhyst takes its gate after the delay, not from clear,
-* so that it is off on every power-up while the DAC reference is still weak.
-xrhyst   vdd     sensetop vss          sky130_fd_pr__res_high_po    w=0.5 l=198                                        $ 0.13 MOhm, a tenth of the string
-xrsense  sensetop sense  vss           sky130_fd_pr__res_high_po    w=0.5 l=1783                                       $ 1.17 MOhm
-xhyst    sensetop late   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ on once good is up, a few kOhm against xrhyst
-xsense   sense   sense   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                   $ diode
-xsensec  low     sense   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=1 as=1 pd=5 ps=5                   $ half of xsense, against 1 uA
-xsource1 low     pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four make 1 uA
-xsource2 low     pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four make 1 uA
-xsource3 low     pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four make 1 uA
-xsource4 low     pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four make 1 uA
-xlowinvn lowb    low     vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
-xlowinvp lowb    low     vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
-xclearn  clear   lowb    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ buffer
-xclearp  clear   lowb    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ buffer
-
+* VDD threshold, 3.70 V at tt and 3.59 V to 3.88 V over the corners, with
+* 0.26 V to 0.30 V of hysteresis. The string's current is copied 1:1 by
+* xsensec against four sinks on ndac. Every pair is long and in strong
+* inversion, which holds the threshold within about 45 mV at 1 sigma at ss
+* and -40 C. At about 2 uA the sense stack sits near its zero-temperature-
+* coefficient point, so its vsg stays between 1.80 V and 1.87 V over the
+* corners. The sinks hang on ndac rather than pdac, which saves two mirror
+* stages of mismatch, and a trial code that pulls ndac down then reads as a
+* higher VDD. Once good is up, xhyst shorts xrhyst. It takes its gate after
+* the delay, not from clear, so that it is off on every power-up while the
+* DAC reference is still weak.
+xrsense  sense   sensetap vss          sky130_fd_pr__res_high_po    w=0.5 l=1108                                       $ 0.73 MOhm
+xrhyst   sensetap vss    vss           sky130_fd_pr__res_high_po    w=0.5 l=165                                        $ 0.11 MOhm, an eighth of the string
+xhyst    sensetap ready  vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ on once good is up, a few kOhm against xrhyst
+xsense1  sensem  sense   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21              $ diode, upper half; two in series for 40 um of length
+xsense2  sense   sense   sensem  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21              $ diode, lower half
+xsensec1 sensecm sense   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21              $ copy of xsense1, 1:1 so that no width ratio enters
+xsensec2 lowb    sense   sensecm vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21              $ copy of xsense2
+xsink1   lowb    ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ lower half of a DAC unit alone, about 0.55 uA
+xsink2   lowb    ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ lower half of a DAC unit alone, about 0.55 uA
+xsink3   lowb    ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ lower half of a DAC unit alone, about 0.55 uA
+xsink4   lowb    ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ lower half of a DAC unit alone, about 0.55 uA
+xclearn  clear   lowb    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
+xclearp  clear   lowb    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
 
 * delay, a quarter unit into 2.9 pF
 xtimer1  timer1  pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
@@ -202,10 +212,11 @@ cw_pdacm1  pdacm1  vss 2f
 cw_pdacm2  pdacm2  vss 2f
 cw_pdacm3  pdacm3  vss 2f
 cw_pdacm4  pdacm4  vss 2f
-cw_sensetop sensetop vss 2f
-cw_sense   sense   vss 2f
-cw_low     low     vss 2f
-cw_lowb    lowb    vss 2f
+cw_sense   sense   vss 5f
+cw_sensem  sensem  vss 2f
+cw_sensetap sensetap vss 2f
+cw_sensecm sensecm vss 2f
+cw_lowb    lowb    vss 5f
 cw_clear   clear   vss 5f
 cw_timer1  timer1  vss 2f
 cw_timer2  timer2  vss 2f

@@ -148,7 +148,7 @@ which takes a ratio of 1.34 out of the row's 1.35, so no vgs over this
 resistor can hold the row at the crossed corners. It is not mended: no
 attempt at the crossed corners is recorded yet, and the row stays open.
 
-### 3.8 good falling during calibration at ss and -40 C with low passives
+### 3.8 good falling during calibration at ss and -40 C with low passives (comparator rebuilt in 3.14)
 
 A whole-circuit run at ss, -40 C, VDD 4.5 V and low passives
 (`signoff sim -j 1 corners/orpin_crossings.toml top --corner x_ss_cold_rc_low --samples 0`)
@@ -310,6 +310,84 @@ and the same on signoff/orpin.toml at ff_cold and tt) the figure is 0.0398,
 The crossing misses stay listed as open (crossing_dac_carry_mismatch). No
 attempt is recorded: the DAC units were not enlarged.
 
+### 3.14 Power-good threshold over mismatch at ss and -40 C
+
+Over the eight fixed-seed samples of the good bench at ss_cold
+(`signoff sim signoff/orpin.toml good --corner ss_cold --samples 8 --schematic`)
+the rising threshold ran from 3.83 to 4.30 V, with a sigma of 0.189 V, so
+samples 3 and 5 missed good_rise and the mean plus 3 sigma reached 4.62 V.
+To find the cause, a gate offset of one sigma of the pair's mismatch was put
+on one device at a time in the bench's deck at ss_cold. The shifts are given
+in the following table. The sense pair dominated because its two small
+devices ran in moderate inversion, but the DAC reference alone came to about
+95 mV at 1 sigma, so resizing the sense and reference devices of power good
+could not reach 50 mV by itself.
+
+| Devices | Sigma of the offset | Shift of the rising threshold |
+|---|---|---|
+| xsense and xsensec (4/2 against 2/2) | 5.0 mV | -230 mV |
+| xvgsload and xvgsout (4/4) | 4.2 mV | +69 mV |
+| xsource1 to 4 against xpdac1 to 4 (1.5/10) | 2.2 mV | +46 mV |
+| xvgs (0.42/0.5) | 17.9 mV | -52 mV |
+
+The comparator was rebuilt around long devices in strong inversion, and the
+number and order of devices in orpin_bias were kept. The sense diode is a
+PMOS stack of two 10/20 devices at VDD over the resistor string, and its 1:1
+copy (xsensec1 and xsensec2) sources into lowb against four sinks of 3/20 on
+ndac (xsink1 to 4, about 2.2 uA together). Taking the reference from ndac
+rather than pdac leaves xpdacn and xpdac out of the path. xhyst becomes an
+NMOS at the foot of the string, driven from ready, so it is still off on
+every power-up. At about 2 uA the sense stack runs near its
+zero-temperature-coefficient point, with a vsg of 1.80 to 1.87 V over the
+corners, so the threshold also spreads less over the corners.
+
+The first cut of the stack was 4/20, which put vsg at 2.15 V and the rising
+threshold at 4.28 to 4.47 V, and at ss it did not trip below the supply at
+all. At 10/20, with the string at 0.81 MOhm, it was 3.54 to 3.80 V with a sigma of 87 mV on the
+eight samples. The remaining spread was then mostly xvgsload and xvgsout,
+49 mV at 1 sigma, and xvgs, 38 mV. Both were enlarged to 12/12 at the same
+W/L, which leaves the mirror 1:1. The alternatives are given in the
+following table (the same eight samples, the string re-centred as below).
+
+| xvgsload and xvgsout | Sigma of the rising threshold | LSB at x_ss_cold_high |
+|---|---|---|
+| 4/4 | 89 mV | 0.2868 uA |
+| 20/5 | 74 mV | 0.2874 uA |
+| 16/8 | 53 mV | 0.2876 uA |
+| 12/12 | 44 mV | 0.2880 uA |
+
+The longer pair loses less to channel-length modulation, because xvgsout
+has only 0.75 V across it against the 1.57 V of the diode (ss, -40 C,
+5.5 V), so the LSB rises by up to 0.5 % at -40 C. xvgs was not changed, because its size sets the
+LSB's drift over temperature, and it is now the largest term. At the final
+sizes the one-sigma shifts are -39 mV for xvgs, +16 mV for the 12/12 pair,
++10 mV for the sinks against the ndac diodes and -7 mV for the sense pair,
+44 mV together. The string was lengthened by 3 % (xrsense 1108 um, xrhyst
+165 um) to put the rising threshold at 3.70 V at tt.
+
+The figures after the change are given in the following table
+(`signoff sim signoff/orpin.toml good --corner C --schematic`, and with
+`--samples 8` at ss_cold).
+
+| Figure | Before | After |
+|---|---|---|
+| rising threshold over the five corners | 3.42 to 4.05 V | 3.59 to 3.88 V |
+| falling threshold over the five corners | 3.16 to 3.74 V | 3.32 to 3.58 V |
+| hysteresis over the five corners | 250 to 310 mV | 257 to 297 mV |
+| rising threshold at ss_cold, mean and sigma of 8 | 4.052 V, 189 mV | 3.894 V, 44 mV |
+| rising threshold, mean plus and minus 3 sigma | 4.62 and 3.48 V | 4.02 and 3.76 V |
+| falling threshold at ss_cold, mean and sigma of 8 | 3.741 V, 170 mV | 3.601 V, 39 mV |
+| falling threshold, mean plus and minus 3 sigma | 4.25 and 3.23 V | 3.72 and 3.48 V |
+| hysteresis at ss_cold, mean and sigma of 8 | 311 mV, 20 mV | 293 mV, 4 mV |
+
+The startup bench's settling time and bias_current are unchanged within
+0.03 us and 0.01 uA, and good_delay_us is 14.9 to 64.4 us (was 11.6 to
+64.6 us). Because the number of devices in orpin_bias is unchanged but their
+types are not, the mismatch draws of every later device moved for the same
+seeds, as in 3.13: dac_carry_mismatch at tt is now 0.025 uA (was 0.048 uA),
+and 0.033 to 0.036 uA at the three cold crossings (were 0.062 to 0.070 uA),
+with no change to the DAC.
+
 ## 4 Benches
 
 The following were faults of the benches, not of the design, and are kept
@@ -327,3 +405,13 @@ here because each one hid or faked a result for a while.
 | model | the mirror decks swept their input current in a DC sweep, which took a gmin-stepped operating point at every step, a minute a mirror; a ramp fast enough to avoid that lost up to 30 nA to the charge of the mirrors' input gates | the inputs and Ix are staircases held 5 us a step and read at the end of each step; in runs of the mirror deck at tt by hand before commit c871c22, the mirrors then agreed with the DC sweep within 1 nA |
 | model | the mirror curves began at 1 uA and were held flat below it, so at ss_cold, where the idle follower carries 0.6 uA at 110 uA of input, the model's error reached 0.276 uA against 0.176 uA for Iz = Ix (`signoff sim -j 5 signoff/orpin.toml model` on the working tree before commit c871c22) | steps from 0.1 uA and the origin added to each mirror curve; the same bench at ss_cold then gave 0.0039 uA against 0.176 uA |
 | model | the model bench compared the model with a transfer from its own copy of the dc bench's netlist, stepped instead of ramped | it runs the dc bench's deck itself; against that transfer, in the CI run on e9fea19, the model's error is 0.0024 to 0.0118 uA and its ratio to the null model's 0.020 to 0.132 |
+| top | the bench checked only that done first rose before 104 us, so a search undone by a fall of good, back at code 32 with done low, still had its untrimmed offset judged (design review R23) | the edges of cal and done are counted on the sampled vectors, and no figure is printed unless exactly one search ended before 104 us with done high and cal low from then to the end |
+| top | the first form of that count read cal from the instant done rose; at ff_hot, with VDDL at 1.89 V, cal falls through 0.9 V 0.1 ns after done rises through it on the same clock edge, so no figure was printed (found by the drift bench, which reads the top bench's trim_code) | cal is read from 10 ns after done's rise; `signoff sim -j 1 signoff/orpin.toml top --corner ff_hot --samples 0` on commit a48d383 then met every row of the bench, with offset_large 0.041 and 0.103 uA for the two signs |
+| model | the rz deck's z_shift_ua is the current out of Z at 2.5 V less that at 1.0 V, and the model added it unchanged as the extra current out of ZI at 1.0 V, which moved its calibration threshold by twice the shift (design review R26) | the model bench turns its sign, prints it as cal_shift_ua, and tests/test_model.py checks it on a shunt of known sign |
+
+## 5 Negative noise shares
+
+The noise bench runs its noisier code a second time with every device's
+share integrated from 1 kHz to 1 MHz, squared so that a negative share keeps
+its sign (design review R27). At every corner of the CI run, NOISE_NEGATIVE
+
