@@ -313,8 +313,8 @@ attempt is recorded: the DAC units were not enlarged.
 ### 3.14 Power-good threshold over mismatch at ss and -40 C
 
 Over the eight fixed-seed samples of the good bench at ss_cold
-(`signoff sim signoff/orpin.toml good --corner ss_cold --samples 8 --schematic`)
-the rising threshold ran from 3.83 to 4.30 V, with a sigma of 0.189 V, so
+(`signoff sim signoff/orpin.toml good --corner ss_cold --samples 8 --schematic`
+on commit 79f075b) the rising threshold ran from 3.83 to 4.30 V, with a sigma of 0.189 V, so
 samples 3 and 5 missed good_rise and the mean plus 3 sigma reached 4.62 V.
 To find the cause, a gate offset of one sigma of the pair's mismatch was put
 on one device at a time in the bench's deck at ss_cold. The shifts are given
@@ -365,9 +365,11 @@ sizes the one-sigma shifts are -39 mV for xvgs, +16 mV for the 12/12 pair,
 44 mV together. The string was lengthened by 3 % (xrsense 1108 um, xrhyst
 165 um) to put the rising threshold at 3.70 V at tt.
 
-The figures after the change are given in the following table
-(`signoff sim signoff/orpin.toml good --corner C --schematic`, and with
-`--samples 8` at ss_cold).
+The figures after the change, on the netlist of commit 818d302, are given
+in the following table (`signoff sim signoff/orpin.toml good --corner C
+--schematic`, and with `--samples 8` at ss_cold). The sensitivity table and
+the table of alternatives come from runs by hand of the decks that signoff
+writes, with signoff's own start-up file, and are not kept.
 
 | Figure | Before | After |
 |---|---|---|
