@@ -323,6 +323,20 @@ set res {78.0 58.0}
 place [generate sky130_fd_pr__res_high_po_1p41 l 14.3 guard 0] {*}$res
 
 # ----------------------------------------------------------------------------
+# Keep-alive resistor
+# ----------------------------------------------------------------------------
+
+# four segments across the gap above the N follower, in series
+set keepl 37.5
+set keepx 105.0
+set keepy {70.4 72.8 75.2 77.6}
+set keep [generate sky130_fd_pr__res_high_po_0p35 l $keepl guard 0]
+foreach y $keepy {
+    box 0 0 0 0
+    getcell $keep 90 child 0 0 parent [um $keepx] [um $y]
+}
+
+# ----------------------------------------------------------------------------
 # PMOS mirror (xtop) and the op-amp's current sources
 # ----------------------------------------------------------------------------
 
@@ -394,6 +408,20 @@ vwire metal3 104 $rows(mp2,sup_hi) $rows(fn,sup_hi)
 tap fp sup_lo 39.8
 foreach line {mn1b,top mn1a,top mn2,sup_lo} { via 39.8 $rows($line) 2 3 }
 vwire metal3 39.8 $rows(fp,sup_lo) $rows(mn1b,top)
+
+# keep-alive segments, sup_lo at the bottom and sup_hi at the top
+set kleft  [expr {$keepx - $keepl / 2.0 - 1.0}]
+set kright [expr {$keepx + $keepl / 2.0 + 1.0}]
+lassign $keepy k1 k2 k3 k4
+vwire metal1 $kright $k1 $k2 0.3
+vwire metal1 $kleft  $k2 $k3 0.3
+vwire metal1 $kright $k3 $k4 0.3
+via $kleft $k1 1 2
+hwire metal2 $k1 39.8 $kleft
+via 39.8 $k1 2 3
+via $kleft $k4 1 2
+hwire metal2 $k4 $kleft 104
+via 104 $k4 2 3
 
 # ----------------------------------------------------------------------------
 # Op-amp
