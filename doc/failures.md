@@ -56,6 +56,48 @@ on commit 1e1c101 gives 97.4 MOhm at worst (ff_hot).
 The price is bandwidth, 15 MHz at ss_hot from 31.7 MHz, for the larger NMOS
 mirror gates.
 
+### 1.4 Settling after a 100 uA edge
+
+The settle bench steps the Norton source from 0 to +100 uA and from 0 to
+-100 uA with 1 ns edges, in run mode at code 32, and reads Iz - Ix 100 ns
+and 200 ns after each edge (design review R24). On the netlist of commit
+79f075b it gave 2.73 uA at 100 ns and 0.94 uA at 200 ns at ss_hot, Y = 1.8 V,
+on the schematic, and 1.39 uA at tt on the extracted core. At +100 uA the P
+follower falls to 3.4 uA at ss_hot (0.74 uA at ss_cold), because the
+class-AB stage holds the two followers' gates a fixed step apart. The gate
+of the NMOS mirror, two 240/4 um devices, then settles at its
+weak-inversion gm.
+
+A keep-alive resistor now runs from sup_hi to sup_lo, the two mirror
+inputs, in orpin_opamp. Both mirrors carry its current, so it and its noise
+cancel at ZI, and the off-side mirror keeps 14 uA or more while the other
+carries 120 uA. Three single resistors were tried first on the schematic,
+with the results in the following table. The current raises both mirrors'
+quiescent current, so r_z and the noise move against it.
+
+| Length | Keep-alive at tt | Settling at ss_hot | r_z at ff_hot | Noise, worst |
+|---|---|---|---|---|
+| none | 0 | 2.79 uA | 100.1 MOhm | 8.20 nA |
+| 345 um | about 8 uA | 0.999 uA | 85.7 MOhm | 8.81 nA |
+| 230 um | about 12 uA | 0.588 uA | 79.9 MOhm | |
+| 150 um | about 18 uA | 0.247 uA | 71.8 MOhm | 9.48 nA |
+
+The 150 um resistor was kept, drawn as four segments of 37.5 um
+(res_high_po_0p35) in the gap above the N follower, so the core's outline
+did not grow. It carries 19 uA at tt and 14 to 26 uA over the corners. On
+the extracted core the settle bench then gave 0.15, 0.46, 0.25, 0.17 and
+0.16 uA at tt, ss_cold, ss_hot, ff_cold and ff_hot, and 0.04 to 0.20 uA at
+200 ns. The worst case moved to the -100 uA edge at ss_cold, where 0.17 to
+0.20 uA is the static residue at code 32 and the rest is the ncas line: the
+NMOS cascodes' gate charge kicks it by 85 mV and it recovers with a time
+constant of about 40 ns. It was left, within the row. The other core figures
+on the extracted core were r_z 70.5 MOhm at ff_hot, noise 9.45 nA at
+ff_hot, bandwidth 19.6 MHz at ss_hot and phase margin 66.2 degrees at
+ff_hot, and the supply current at tt rose from 207 to 248 uA in the top
+bench. These runs were `signoff sim` of each bench at each corner on the
+working tree before commit 4ba4478, and are not kept; the README gives
+the figures of the CI run.
+
 ## 2 Trim path
 
 ### 2.1 Comparator kickback on VREF
