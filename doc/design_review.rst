@@ -295,3 +295,102 @@ now cover them. R14 is in Section 2.
      - logic bench, row logic_bench; fault logic_sync_stage, caught by
        logic_bench.
 
+
+5 Review of the signed-off IP against a converter's cases
+==========================================================
+
+The signed-off IP was reviewed as a part in a buck converter would use it,
+by reading the design and its runs and by short mismatch and settling runs.
+The table gives the findings and the runs that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - ss_cold, good bench over 8 fixed-seed samples: rise_v from 3.83 to
+       4.30 V (sigma about 0.18 V), so two samples miss good_rise and
+       3 sigma lies over the lowest supply. Such a part never raises good
+       at 4.5 V and never calibrates.
+     - high
+     - The comparator of power good was rebuilt around long devices in strong
+       inversion: a PMOS sense stack of two 10/20 devices over the resistor
+       string, its 1:1 copy against four 3/20 sinks on ndac, and the DAC
+       reference's mirror at 12/12. The rising threshold's sigma at ss_cold
+       fell from 189 to 44 mV (doc/failures.md, Section 3.14).
+     - good bench, rows good_rise and good_hold at every
+       corner and good_rise_mismatch and good_hold_mismatch at 3 sigma over
+       eight samples at ss_cold; power bench, the power-up and
+       recalibration rows at ss_cold as well as tt and ff_hot.
+   * - R22
+     - With the half unit dead the search truncates and leaves up to one
+       LSB (0.28 uA); with its two gates swapped it leaves up to an LSB and
+       a half (0.415 uA at ff_cold). Both pass every offset row, since only
+       offset_large forced the code away from 32, at tt alone.
+     - medium
+     - The half unit over the LSB is a row (dac_half, 0.4 to 0.6) at every
+       corner. offset_large runs at every corner with +3.65 and -3.65 uA
+       through the source during calibration. The planted fault
+       half_unit_gates swaps the two gates in the script that types out the
+       DAC netlist.
+     - dac bench, row dac_half; top bench, row offset_large at every corner
+       and both signs; fault half_unit_gates, caught by dac_half.
+   * - R23
+     - The top bench checked only that done first rose before 104 us. A
+       search undone by a fall of good returns to code 32 with done low, and
+       the offset rows then read the untrimmed offset and pass.
+     - medium
+     - The top bench counts the edges of cal and done on the sampled
+       vectors: exactly one rise of each, done risen before 104 us and high
+       with cal low from then to the end of the run. Otherwise it prints no
+       figure, and every row of the bench fails.
+     - top bench, every row at every corner.
+   * - R24
+     - Run mode, code 32, Y = 1.8 V, a 0 to +100 uA step with 1 ns edges:
+       Iz - Ix is 2.73 uA 100 ns after the edge at ss_hot (0.81 to 1.64 uA
+       at the other corners). The class-AB stage starves the off-side NMOS
+       mirror, which recovers at its weak-inversion gm with a tail of about
+       95 ns.
+     - medium
+     - A keep-alive resistor from sup_hi to sup_lo, the two mirror
+       inputs, which both mirrors carry, so that it and its noise cancel at
+       ZI. The off-side mirror keeps 14 uA or more (doc/failures.md,
+       Section 1.4). r_z, noise, bandwidth, input resistance, stability and
+       gain rows still hold.
+     - settle bench, row settling at every corner
+       (at most 1 uA 100 ns after 0 to +100 uA and 0 to -100 uA steps at Y
+       of 1.8 and 2.4 V), with the figure at 200 ns printed beside it.
+   * - R25
+     - A code found at power-up at one end of the temperature range was
+       never run at the other. At ss, code 31 found at -40 C leaves
+       0.203 uA at 125 C, and at ff code 32 leaves 0.132 uA at 125 C.
+     - medium
+     - A bench that runs the whole circuit's search at the corner's own
+       end of -40 to 125 C, then holds that code in run mode at the other
+       end, and prints the model's prediction of the same figure beside the
+       transistors'.
+     - drift bench, row trim_drift (at most 0.5 uA) at
+       ss_cold, ss_hot, ff_cold and ff_hot, with drift_model_ua printed.
+   * - R26
+     - The model added the ZI shift from the rz bench to the current into
+       CAP with the wrong sign, which moved its calibration threshold by
+       twice the shift (0.031 uA at ff_hot).
+     - low
+     - The model bench turns the sign of the rz deck's figure and prints
+       it as cal_shift_ua, the extra current out of ZI at 1.0 V.
+     - tests/test_model.py, a case of known sign.
+   * - R27
+     - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so
+       .noise can read low, and no run listed the contributors.
+     - low
+     - The noise bench runs its noisier code again with each device's share
+       integrated over the band (sqrnoise, so that a negative share stays
+       signed), and its post script prints the ten largest shares, every
+       negative one, and the figure without the negative ones.
+     - noise bench at every corner, its post log; doc/failures.md, Section
+       5.
