@@ -99,7 +99,7 @@ datasheet:
 CROSS        := $(BUILD)/crossings
 CROSS_CONFIG := corners/orpin_crossings.toml
 CROSS_MAIN   := x_ss_cold x_ff_hot_low x_ss_cold_rc_low x_ff_hot_rc_high x_ss_cold_high
-CROSS_RUNS   := $(foreach bench,dc loop ac rz tgate,\
+CROSS_RUNS   := $(foreach bench,dc loop ac rz settle tgate,\
                     $(foreach corner,$(CROSS_MAIN),$(bench).$(corner))) \
                 $(foreach bench,startup dac comparator level_shifter good,\
                     $(foreach corner,$(CROSS_MAIN) x_sf_cold,$(bench).$(corner))) \
