@@ -3,9 +3,7 @@
 # ============================================================================
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from orpin import measure, model, model_bench
 from orpin.model_bench import BenchError, Runner, printed, report
@@ -97,14 +95,7 @@ def report_offsets(prefix, offsets):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"drift bench: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
+        folder, header, netlist = model_bench.environment()
         found_at = model_bench.header_temperature(header)
         held_at = held_temperature(found_at)
         own = Runner(folder / "own", header, netlist)

@@ -421,13 +421,20 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def environment():
+    """Run folder, corner header and netlist that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set")
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"model bench: {error.args[0]} is not set", file=sys.stderr)
+        folder, header, netlist = environment()
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
         return 1
 
     try:
