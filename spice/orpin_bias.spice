@@ -142,10 +142,11 @@ xpdac4   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 n
 * and -40 C. At about 2 uA the sense stack sits near its zero-temperature-
 * coefficient point, so its vsg stays between 1.80 V and 1.87 V over the
 * corners. The sinks hang on ndac rather than pdac, which saves two mirror
-* stages of mismatch, and a trial code that pulls ndac down then reads as a
-* higher VDD. Once good is up, xhyst shorts xrhyst. It takes its gate after
-* the delay, not from clear, so that it is off on every power-up while the
-* DAC reference is still weak.
+* stages of mismatch. A trial code pulls ndac down, which reads as a higher
+* VDD, but CAP's reset kicks it up by about 35 mV for a moment. Held for
+* 2 us, 57 mV would drop good at 4.5 V with low passives. Once good is
+* up, xhyst shorts xrhyst. It takes its gate after the delay, not from clear,
+* so that it is off on every power-up while the DAC reference is still weak.
 xrsense  sense   sensetap vss          sky130_fd_pr__res_high_po    w=0.5 l=1108                                       $ 0.73 MOhm
 xrhyst   sensetap vss    vss           sky130_fd_pr__res_high_po    w=0.5 l=165                                        $ 0.11 MOhm, an eighth of the string
 xhyst    sensetap ready  vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ on once good is up, a few kOhm against xrhyst
