@@ -38,6 +38,9 @@ class Mirror:
     gain: float = 1.0      # mismatch of one sample, as a factor on the ratio
 
     def output(self, current):
+        # np.interp would hold the last value past the run
+        if np.any(np.asarray(current) < self.iin[0]) or np.any(np.asarray(current) > self.iin[-1]):
+            raise ModelError("mirror input current outside the mirror's run")
         return self.gain * np.interp(current, self.iin, self.iout)
 
 

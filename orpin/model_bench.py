@@ -122,7 +122,9 @@ def staircase(levels):
     return f"pwl({pwl})", samples, len(levels) * HOLD
 
 
-MIRROR_LEVELS = [0.1e-6, 0.2e-6, 0.5e-6, 1e-6, 2e-6] + [step * 5e-6 for step in range(1, 27)]
+# The on-side mirror carries 110 uA of input, the off-side follower's current
+# and the keep-alive, up to about 140 uA at ff_hot, so its run goes to 170 uA.
+MIRROR_LEVELS = [0.1e-6, 0.2e-6, 0.5e-6, 1e-6, 2e-6] + [step * 5e-6 for step in range(1, 35)]
 INPUT_LEVELS  = [step * 5e-6 for step in range(-22, 23)]
 Y_LEVELS      = (1.8, 2.1, 2.4, 2.5)   # as the dc bench steps Y
 SEEDS         = tuple(range(1, 17))

@@ -111,6 +111,21 @@ def test_input_beyond_the_opamp_run_is_refused():
         model.conveyed(200e-6, corner(), 2.1)
 
 
+# A short mirror run once held its last value, so 135 uA read as 130 uA
+def test_current_beyond_the_mirror_run_is_refused():
+    short = model.Mirror(iin=np.linspace(0, 130e-6, 27), iout=np.linspace(0, 130e-6, 27))
+    assert short.output(130e-6) == pytest.approx(130e-6)
+    with pytest.raises(model.ModelError):
+        short.output(135e-6)
+    with pytest.raises(model.ModelError):
+        short.output(np.array([10e-6, 135e-6]))
+    narrow = model.Corner(laws={level: law() for level in (1.8, 2.1, 2.4)},
+                          mirror_p=short, mirror_n=short, dac=ideal_dac(),
+                          z_shift=0.0, cmp_offset=0.0, noise_rms=8e-9)
+    with pytest.raises(model.ModelError):
+        model.conveyed(140e-6, narrow, 2.1)
+
+
 # ----------------------------------------------------------------------------
 # Search and calibration
 # ----------------------------------------------------------------------------
