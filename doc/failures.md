@@ -451,6 +451,7 @@ here because each one hid or faked a result for a while.
 | model | the model bench compared the model with a transfer from its own copy of the dc bench's netlist, stepped instead of ramped | it runs the dc bench's deck itself; against that transfer, in the CI run on e9fea19, the model's error is 0.0024 to 0.0118 uA and its ratio to the null model's 0.020 to 0.132 |
 | top | the bench checked only that done first rose before 104 us, so a search undone by a fall of good, back at code 32 with done low, still had its untrimmed offset judged (design review R23) | the edges of cal and done are counted on the sampled vectors, and no figure is printed unless exactly one search ended before 104 us with done high and cal low from then to the end |
 | top | the first form of that count read cal from the instant done rose; at ff_hot, with VDDL at 1.89 V, cal falls through 0.9 V 0.1 ns after done rises through it on the same clock edge, so no figure was printed (found by the drift bench, which reads the top bench's trim_code) | cal is read from 10 ns after done's rise; `signoff sim -j 1 signoff/orpin.toml top --corner ff_hot --samples 0` on commit a48d383 then met every row of the bench, with offset_large 0.041 and 0.103 uA for the two signs |
+| model | the mirror runs went to 130 uA and np.interp held the last value past it; with the keep-alive the on-side mirror carries up to about 137 uA at ff_hot, so model_agreement read 7.01 uA there (design review R31, `signoff sim signoff/orpin.toml model --corner ff_hot` on commit 2466021) | the runs go to 170 uA and the model refuses a mirror current outside its run; the same bench on commit eb4ae06 gave 0.012 uA |
 | model | the rz deck's z_shift_ua is the current out of Z at 2.5 V less that at 1.0 V, and the model added it unchanged as the extra current out of ZI at 1.0 V, which moved its calibration threshold by twice the shift (design review R26) | the model bench turns its sign, prints it as cal_shift_ua, and tests/test_model.py checks it on a shunt of known sign |
 
 ## 5 Negative noise shares
