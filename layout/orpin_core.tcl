@@ -323,18 +323,14 @@ set res {78.0 58.0}
 place [generate sky130_fd_pr__res_high_po_1p41 l 14.3 guard 0] {*}$res
 
 # ----------------------------------------------------------------------------
-# Keep-alive resistor
+# Keep-alive, in its own n-well on sup_hi above the N follower
 # ----------------------------------------------------------------------------
 
-# four segments across the gap above the N follower, in series
-set keepl 37.5
-set keepx 105.0
-set keepy {70.4 72.8 75.2 77.6}
-set keep [generate sky130_fd_pr__res_high_po_0p35 l $keepl guard 0]
-foreach y $keepy {
-    box 0 0 0 0
-    getcell $keep 90 child 0 0 parent [um $keepx] [um $y]
-}
+# Fingers of 2.5 um keep its n-well 4.5 um from the deep n-wells below
+# and 2 um from the P replica's well.
+row ka p 4 2.5 100 74.53 {d K d} {K {4 sup_hi sup_lo pcas2 top}} {sup_lo sup_hi} sup_hi
+set karing [ringrows n ka]
+rect nwell {*}[grow $karing 0.6]
 
 # ----------------------------------------------------------------------------
 # PMOS mirror (xtop) and the op-amp's current sources
@@ -409,19 +405,13 @@ tap fp sup_lo 39.8
 foreach line {mn1b,top mn1a,top mn2,sup_lo} { via 39.8 $rows($line) 2 3 }
 vwire metal3 39.8 $rows(fp,sup_lo) $rows(mn1b,top)
 
-# keep-alive segments, sup_lo at the bottom and sup_hi at the top
-set kleft  [expr {$keepx - $keepl / 2.0 - 1.0}]
-set kright [expr {$keepx + $keepl / 2.0 + 1.0}]
-lassign $keepy k1 k2 k3 k4
-vwire metal1 $kright $k1 $k2 0.3
-vwire metal1 $kleft  $k2 $k3 0.3
-vwire metal1 $kright $k3 $k4 0.3
-via $kleft $k1 1 2
-hwire metal2 $k1 39.8 $kleft
-via 39.8 $k1 2 3
-via $kleft $k4 1 2
-hwire metal2 $k4 $kleft 104
-via 104 $k4 2 3
+# keep-alive to sup_hi, sup_lo and pcas2
+tie ka sup_hi $karing
+tap ka sup_hi 104
+tap ka sup_lo 39.8
+via 98 $rows(mp3,top) 2 3
+via 98 $rows(ka,top) 2 3
+vwire metal3 98 $rows(mp3,top) $rows(ka,top)
 
 # ----------------------------------------------------------------------------
 # Op-amp

@@ -28,15 +28,6 @@ xrepp gatep gatep mid mid sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=1 ad=80 as=8
 xfoln sup_hi gaten out out sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 nf=1 ad=30 as=30 pd=121 ps=121 $ 0.25 V overdrive at 120 uA; body on source, in deep n-well
 xfolp sup_lo gatep out out sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=1 ad=80 as=80 pd=321 ps=321 $ 0.25 V overdrive at 120 uA; body on source
 
-* keep-alive, sup_hi to sup_lo
-* Both mirrors carry this current, so it and its noise cancel at ZI. It keeps
-* the off-side mirror at 14 uA or more while the other carries 120 uA, so
-* that its gate settles within 100 ns.
-xkeep1 sup_hi keep1  vss sky130_fd_pr__res_high_po_0p35 l=37.5 $ four in series carry 19 uA at tt, 14 to 26 uA over the corners
-xkeep2 keep1  keep2  vss sky130_fd_pr__res_high_po_0p35 l=37.5 $ narrowest width, as the current need not match anything
-xkeep3 keep2  keep3  vss sky130_fd_pr__res_high_po_0p35 l=37.5 $ 37.5 um fits the gap above the N follower
-xkeep4 keep3  sup_lo vss sky130_fd_pr__res_high_po_0p35 l=37.5
-
 * compensation
 xrz stage zc vss sky130_fd_pr__res_high_po_1p41 l=14.3 $ 3.55 kOhm at tt, about 1/gm of xgain, moves the zero left
 xcc zc gatep sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 10 MHz unity gain with the input pair
