@@ -55,5 +55,16 @@ let z_shift_ua = (iz_cal - iz_run) * 1e6
 print z_shift_ua
 let rz_mohm = 1.5 / abs(iz_cal - iz_run) / 1e6
 print rz_mohm
+
+* trimmed current at Z as VDD moves over its range after calibration
+alter vzforce dc=2.5
+alter vdd dc=4.5
+op
+set iz_low = "$&i(vzforce)"
+alter vdd dc=5.5
+op
+set iz_high = "$&i(vzforce)"
+let supply_shift_ua = ($iz_low - $iz_high) * 1e6
+print supply_shift_ua
 .endc
 .end

@@ -357,9 +357,10 @@ The table gives the findings and the runs that now cover them.
        mirror, which recovers at its weak-inversion gm with a tail of about
        95 ns.
      - medium
-     - A keep-alive resistor from sup_hi to sup_lo, the two mirror
+     - A keep-alive current from sup_hi to sup_lo, the two mirror
        inputs, which both mirrors carry, so that it and its noise cancel at
-       ZI. The off-side mirror keeps 14 uA or more (doc/failures.md,
+       ZI. The off-side mirror keeps 11 uA or more. It was first a resistor
+       and is now a PMOS with its gate on pcas2 (R32; doc/failures.md,
        Section 1.4). r_z, noise, bandwidth, input resistance, stability and
        gain rows still hold.
      - settle bench, row settling at every corner
@@ -394,3 +395,66 @@ The table gives the findings and the runs that now cover them.
        negative one, and the figure without the negative ones.
      - noise bench at every corner, its post log; doc/failures.md, Section
        5.
+
+6 Review of the repairs
+=======================
+
+The repairs of Section 5 changed the core and the bias, so each change was
+reviewed in turn by working cases through the changed netlists, with short
+runs of the benches and decks of the reviewer's own. The table gives the
+findings. The review of the power-good comparator found no fault in the
+circuit: good stayed low while the bias and the DAC reference came up on
+either ramp at every corner and at the crossings, held through calibration
+at 4.5 V with low passives with an offset of 3 sigma on its sinks, and held
+through dips of 0.3 and 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - x_sf_cold, dac bench: dac_span is 6.804 uA, met since the DAC
+       reference's mirror was lengthened, but signoff/pending still listed
+       it as missed at 6.77 uA.
+     - low
+     - The crossing record was made again and the open items follow it.
+     - make crossings, doc/crossings.md; signoff/pending.
+   * - R31
+     - ff_hot, Ix = +-100 uA: with the keep-alive the on-side mirror carries
+       up to 137 uA, past the model's mirror runs, which stopped at 130 uA
+       and were held at their last value. model_agreement read 7.01 uA.
+     - high
+     - The mirror runs reach 170 uA, and the model refuses a mirror current
+       outside its run.
+     - model bench, rows model_agreement and model_against_null at every
+       corner; tests/test_model.py.
+   * - R32
+     - tt, 8 fixed-seed samples, code 32, Ix = 0: the keep-alive
+       resistor's current rose 6.3 uA per volt of VDD and cancelled at ZI
+       only to the mirrors' mismatch, so the trimmed offset moved with a
+       sigma of 0.084 uA/V (0.011 uA/V without it). At 3 sigma a part
+       trimmed at 4.5 V and run at 5.5 V used 0.25 uA of the offset budget.
+     - medium
+     - The keep-alive is a PMOS from sup_hi to sup_lo with its gate on
+       pcas2. Its VSG lies between two nodes that hang from VDD, and the
+       spread fell to 0.011 uA/V. A pair of bias copies, a sink and a
+       source, was tried and left 1.26 uA of static offset.
+     - rz bench, rows supply_shift (every corner) and
+       supply_shift_mismatch (3 sigma over eight samples at tt), the
+       change of Iz as VDD moves from 4.5 to 5.5 V. The mismatch row is
+       missed by 1 nA and listed open; its mean is the DAC's
+       (doc/failures.md, Section 2.5).
+   * - R33
+     - ss_cold, 4.5 V, Ix = +100 uA: the top mirror's xm1 and xm2 keep
+       0.090 V over their vdsat (0.107 V before the keep-alive), under the
+       0.2 V of the plan's headroom rule. Both stay saturated, and no gain
+       row moves.
+     - low
+     - Open. The cascode biases are to be set for the larger current, or
+       the rule restated with its reason.
+     - dc bench, row current_gain at ss_cold.

@@ -199,7 +199,7 @@ The sources are laid out as the next table shows.
 | spice/ | one subcircuit per block; orpin_analog and orpin wire them |
 | scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`), crossings_table.py, which writes doc/crossings.md, layout_png.py, which draws the layout picture (`make layout-png`), and datasheet_plots.py, which draws the datasheet's plots (`make datasheet`) |
 | layout/ | orpin_core.tcl, the Magic script that draws the core (`make layout` writes build/layout/orpin_core.gds) |
-| benches/ | ngspice decks named after the figures that they print; bias_loads.spice and orpin_logic.spice, the bias's gate loads and the circuit with its search logic, which several decks include; model/, the block decks of the model bench; logic/ and logic.py, the Icarus testbenches of orpin_sar and the command that runs them |
+| benches/ | ngspice decks named after the figures that they print (drift.sp is the held-code deck of the drift bench); bias_loads.spice and orpin_logic.spice, the bias's gate loads and the circuit with its search logic, which several decks include; model/, the block decks of the model bench; logic/ and logic.py, the Icarus testbenches of orpin_sar and the command that runs them |
 | rtl/ | orpin_sar and its d_cosim wrapper |
 | flow/ | the OpenROAD-flow-scripts configuration and constraints of orpin_sar, and run.py, which runs the flow and prints its slack and violations |
 | orpin/ | measurement code used by the benches (gain error, nonlinearity, offset); model.py, the model, and model_bench.py, the block runs that feed it |
@@ -216,8 +216,11 @@ tail and second-stage sources share one n-well at VDD at the top. Below it are
 the input pair, the P follower and its replica, each in its own n-well (tail, X
 and mid), then the first-stage load with the second stage, the Miller
 capacitor with the zero resistor, and the N follower and its replica, each in
-an isolated p-well over its own deep n-well. The NMOS mirror is at the bottom.
-Every device is split into fingers of 10 um (8 um for the 8 um sources). The
+an isolated p-well over its own deep n-well. The keep-alive PMOS, from sup_hi to
+sup_lo, lies in its own n-well in the gap above the N follower. The NMOS
+mirror is at the bottom. Every device is split into fingers of 10 um (8 um
+for the 8 um sources, 2.5 um for the keep-alive, whose well must clear the
+deep n-wells). The
 mirror pairs are common-centroid ABBA rows, the NMOS mirror pair in two rows
 (ABBA over BAAB), the input and load pairs are interdigitated, and every array
 ends in a dummy finger on its well's net.

@@ -68,7 +68,7 @@ class-AB stage holds the two followers' gates a fixed step apart. The gate
 of the NMOS mirror, two 240/4 um devices, then settles at its
 weak-inversion gm.
 
-A keep-alive resistor now runs from sup_hi to sup_lo, the two mirror
+A keep-alive resistor was put from sup_hi to sup_lo, the two mirror
 inputs, in orpin_opamp. Both mirrors carry its current, so it and its noise
 cancel at ZI, and the off-side mirror keeps 14 uA or more while the other
 carries 120 uA. Three single resistors were tried first on the schematic,
@@ -95,8 +95,32 @@ on the extracted core were r_z 70.5 MOhm at ff_hot, noise 9.45 nA at
 ff_hot, bandwidth 19.6 MHz at ss_hot and phase margin 66.2 degrees at
 ff_hot, and the supply current at tt rose from 207 to 248 uA in the top
 bench. These runs were `signoff sim` of each bench at each corner on the
-working tree before commit 4ba4478, and are not kept; the README gives
-the figures of the CI run.
+netlist of commit 4ba4478, and are not kept; the README gives the figures
+of the CI run.
+
+The resistor's current is the drop between the two mirror inputs over its
+resistance, so it rose by 6.3 uA per volt of VDD at tt, and it cancels at
+ZI only as far as the two mirrors match. Over eight fixed-seed samples at
+tt (a deck of the rz bench's circuit with the kit's mismatch switch on,
+stepping VDD from 4.5 to 5.5 V at code 32 and Ix = 0) the trimmed offset
+moved with a sigma of 0.089 uA/V, against 0.012 uA/V with no keep-alive
+(design review R32). A cascoded NMOS copy of nbias sinking from sup_hi with
+a cascoded PMOS copy of pbias sourcing into sup_lo was tried next: the two
+copies differed by 0.3 to 1.2 uA at 20 uA, which left -0.18 to -1.26 uA at
+code 32 and 0.88 uA in the settle bench at ss_hot, most of it static. The
+keep-alive is now one PMOS (w=10, l=4) from sup_hi to sup_lo in orpin_core,
+with its gate on pcas2 and its body on its source in an n-well of its own.
+Its VSG is set between two nodes that both hang a few diode drops under
+VDD, so VDD drops out, and its 0.45 to 0.7 V of overdrive holds 16 to 21 uA
+over the corners at Ix = 0. The spread of the offset's slope fell to
+0.011 uA/V on the schematic and 0.012 uA/V extracted, with a mean of
+-0.064 uA/V that is there with no keep-alive as well. The settle bench on
+the extracted core gave 0.15, 0.46, 0.32, 0.18 and 0.17 uA over the five
+corners, r_z 73.6 MOhm and noise 9.30 nA at ff_hot (runs of `signoff sim`
+on the netlist of commit 366a604, and decks run by hand with signoff's own
+start-up file for the slope, not kept). The model's follower currents come
+from orpin_opamp alone, so the model leaves the keep-alive out; it cancels
+at ZI and moves only the mirrors' operating currents.
 
 ## 2 Trim path
 
@@ -129,6 +153,20 @@ offset rows through the top bench's mismatch samples.
 The tgate bench gave 1037 ohm for tg_load at ss_hot, above the 1 kOhm of the
 plan. The gate's PMOS was widened to 12 um, and the figure is now 343 to
 870 ohm over the corners (tgate bench, signoff run of 2026-12-24).
+
+### 2.5 Offset against VDD after the trim (open)
+
+The rz bench now steps VDD from 4.5 to 5.5 V in run mode at code 32 and
+Ix = 0 with Z held at 2.5 V, and prints the change of Iz (supply_shift_ua,
+design review R32). On commit 366a604 it gave -0.046 to -0.073 uA over the
+five corners (`signoff sim -j 1 signoff/orpin.toml rz --corner C --samples
+0`), and -0.101 uA at 3 sigma over eight samples at tt (mean -0.065 uA,
+sigma 0.012 uA), against 0.1 uA. The op-amp's offset moved by 1 uV in the
+same step, so the core is not the cause. The DAC alone, in a deck of the
+dac bench's circuit run by hand with ZI at 2.5 V, moved 65 nA at code 32:
+its 32-unit PMOS source and its NMOS sinks follow VDD differently. No
+attempt is recorded yet. The row stays open in signoff/pending until the
+DAC is reworked.
 
 ## 3 Bias and power good
 
