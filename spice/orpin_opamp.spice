@@ -1,7 +1,7 @@
 * ============================================================================
 * orpin_opamp.spice  Two-stage Miller op-amp, push-pull follower output
 * ============================================================================
-.subckt orpin_opamp inp inm out sup_hi sup_lo vdd vss nbias pbias
+.subckt orpin_opamp inp inm out sup_hi sup_lo vdd vss nbias pbias pcas2
 
 * tail, 20 uA
 xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17 $ pbias unit, 10 uA
@@ -27,6 +27,15 @@ xrepp gatep gatep mid mid sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=1 ad=80 as=8
 * output followers
 xfoln sup_hi gaten out out sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 nf=1 ad=30 as=30 pd=121 ps=121 $ 0.25 V overdrive at 120 uA; body on source, in deep n-well
 xfolp sup_lo gatep out out sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=1 ad=80 as=80 pd=321 ps=321 $ 0.25 V overdrive at 120 uA; body on source
+
+* keep-alive, sup_hi to sup_lo
+* Both mirrors carry this current, so it and its noise cancel at ZI. It keeps
+* the off-side mirror at 10 uA or more while the other carries 120 uA, so that
+* its gate settles within 100 ns. The gate sits on pcas2 and the source on
+* sup_hi, both a few diode drops under VDD, so the current does not follow VDD.
+* The body is on the source in an n-well of its own, so that impact ionisation
+* current also returns to sup_lo.
+xkeep sup_lo pcas2 sup_hi sup_hi sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21 $ 0.45 to 0.7 V overdrive holds 16 to 21 uA over the corners
 
 * compensation
 xrz stage zc vss sky130_fd_pr__res_high_po_1p41 l=14.3 $ 3.55 kOhm at tt, about 1/gm of xgain, moves the zero left

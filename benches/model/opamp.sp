@@ -27,7 +27,7 @@ vtop    vdd    top_in 0
 vbot    bot_in 0      0
 
 * unity gain, as in the core
-xamp    y x x sup_hi sup_lo vdd 0 nbias pbias orpin_opamp
+xamp    y x x sup_hi sup_lo vdd 0 nbias pbias pcas2 orpin_opamp
 
 .control
 foreach level 1.8 2.1 2.4 2.5
