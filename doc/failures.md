@@ -494,6 +494,7 @@ here because each one hid or faked a result for a while.
 | top | the bench checked only that done first rose before 104 us, so a search undone by a fall of good, back at code 32 with done low, still had its untrimmed offset judged (design review R23) | the edges of cal and done are counted on the sampled vectors, and no figure is printed unless exactly one search ended before 104 us with done high and cal low from then to the end |
 | top | the first form of that count read cal from the instant done rose; at ff_hot, with VDDL at 1.89 V, cal falls through 0.9 V 0.1 ns after done rises through it on the same clock edge, so no figure was printed (found by the drift bench, which reads the top bench's trim_code) | cal is read from 10 ns after done's rise; `signoff sim -j 1 signoff/orpin.toml top --corner ff_hot --samples 0` on commit a48d383 then met every row of the bench, with offset_large 0.041 and 0.103 uA for the two signs |
 | model | the mirror runs went to 130 uA and np.interp held the last value past it; with the keep-alive the on-side mirror carries up to about 137 uA at ff_hot, so model_agreement read 7.01 uA there (design review R31, `signoff sim signoff/orpin.toml model --corner ff_hot` on commit 2466021) | the runs go to 170 uA and the model refuses a mirror current outside its run; the same bench on commit eb4ae06 gave 0.012 uA |
+| model | with the PMOS keep-alive placed in orpin_core, the model's op-amp run no longer carried it, so the model's mirrors ran at the followers' currents alone; the CI run on commit 19629d0 gave model_against_null 0.671 at ss_hot (at most 0.5) | the keep-alive is part of the class-AB stage in orpin_opamp, with pcas2 as a port, so the op-amp run carries it; `signoff sim signoff/orpin.toml model --corner C --samples 0` on commit 409ac27 then gave a ratio of 0.018 to 0.096 and model_agreement of 0.0018 to 0.0106 uA over the five corners |
 | model | the rz deck's z_shift_ua is the current out of Z at 2.5 V less that at 1.0 V, and the model added it unchanged as the extra current out of ZI at 1.0 V, which moved its calibration threshold by twice the shift (design review R26) | the model bench turns its sign, prints it as cal_shift_ua, and tests/test_model.py checks it on a shunt of known sign |
 
 ## 5 Negative noise shares
