@@ -501,5 +501,13 @@ here because each one hid or faked a result for a while.
 
 The noise bench runs its noisier code a second time with every device's
 share integrated from 1 kHz to 1 MHz, squared so that a negative share keeps
-its sign (design review R27). At every corner of the CI run, NOISE_NEGATIVE
+its sign (design review R27). In the CI run on commit 70a51f0 it found
+negative shares at every corner, four to eight devices each, all of them
+switches or logic that the kit gives negative thermal noise: the level
+shifters' xm7 (at most -0.0017 nA, ff_cold), xtg_load's NMOS (-0.0044 nA at
+ff_cold), and xhyst, xinv1n and xclearn in orpin_bias (under -0.00002 nA).
+Together they hide at most 0.00002 % of the figure (ff_cold), far below the
+10 % at which the row would be judged on the figure without them, so
+output_noise stays judged as printed. The largest share at ff_hot, the worst
+corner, is the DAC reference's xvgs at code 63 (2.98 nA of 9.30 nA).
 
