@@ -246,7 +246,7 @@ The sources are laid out as the next table shows.
 | spice/ | one subcircuit per block; orpin_analog and orpin wire them |
 | scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`), crossings_table.py, which writes doc/crossings.md, layout_png.py, which draws the layout picture (`make layout-png`), and datasheet_plots.py, which draws the datasheet's plots (`make datasheet`) |
 | layout/ | orpin_core.tcl, the Magic script that draws the core (`make layout` writes build/layout/orpin_core.gds) |
-| benches/ | ngspice decks named after the figures that they print (drift.sp is the held-code deck of the drift bench); bias_loads.spice and orpin_logic.spice, the bias's gate loads and the circuit with its search logic, which several decks include; model/, the block decks of the model bench; logic/ and logic.py, the Icarus testbenches of orpin_sar and the command that runs them |
+| benches/ | ngspice decks named after the figures that they print (drift.sp is the held-code deck of the drift bench); bias_loads.spice, run_mode.spice and orpin_logic.spice, the bias's gate loads, the circuit in run mode at code 32 and the circuit with its search logic, which several decks include; model/, the block decks of the model bench; logic/ and logic.py, the Icarus testbenches of orpin_sar and the command that runs them |
 | rtl/ | orpin_sar and its d_cosim wrapper |
 | flow/ | the OpenROAD-flow-scripts configuration and constraints of orpin_sar, and run.py, which runs the flow and prints its slack and violations |
 | orpin/ | measurement code used by the benches (gain error, nonlinearity, offset); model.py, the model, and model_bench.py, the block runs that feed it |
