@@ -182,11 +182,12 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the output noise and the dynamic range are estimates from
 .noise in the calibrated state (codes 32 and 63, the worse one). The noise
 bench lists each device's share of the worse code. At ff_hot the largest is
-the DAC reference's xvgs (2.98 nA of 9.30 nA, at code 63), then devices of
-the core's mirrors (0.97 nA each). At every corner a few devices that the
-kit gives negative thermal noise (among them xtg_load's NMOS and a level
-shifter's NMOS) have shares below 0.005 nA, which hide less than 0.0001 % of
-the figure, so the row is judged on the figure as printed. The drawn core
+the DAC reference's xvgs (2.98 nA of 9.30 nA, at code 63), then nine devices
+of the extracted core, renumbered by the extraction (0.97 nA each). At
+every corner four to eight devices that the kit gives negative thermal
+noise have negative shares (a level shifter's NMOS at every corner,
+xtg_load's NMOS at ff_cold), each smaller than 0.005 nA in magnitude, and
+together they hide less than 0.0001 % of the figure, so the row is judged on the figure as printed. The drawn core
 occupies 20,314 um2.
 
 Outside the five corners, at the crossings of the specification's ranges
@@ -251,7 +252,7 @@ one sigma. At tt the residual offsets have a sigma of 0.074 uA and lie from
 The drift bench replays the same search in the model with the parameters of
 block runs at the corner's temperature, and the residual with that code held
 with the parameters of block runs at the other end of the range. Its
-prediction agrees with the transistors within 0.011 uA at every corner, as
+prediction agrees with the transistors within 0.012 uA at every corner, as
 README.md, Section 2.1, shows. The
 dynamic range is a 100 uA peak sine over the output noise from 1 kHz to
 1 MHz.
