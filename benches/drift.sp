@@ -6,6 +6,10 @@ orpin drift: run-mode offset at zero input with a trim code held
 
 * The held code, bit5 to bit0 as 0 or 1, is set by orpin.drift_bench.
 
+* Norton current through the search and the windows, for the case of a
+* large offset; orpin.drift_bench sets it.
+.param ical = 0
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -29,7 +33,7 @@ ry      yset  y 1k
 vswitch yhold 0 pwl(0 2.1 90u 2.1 90.001u 1.8 100u 1.8 100.001u 2.4)
 rsense  x yhold 20k
 vsense  x xsense 0
-isense  xsense yhold 0
+isense  xsense yhold {ical}
 cx      x 0 1p
 
 vzmeas z zload 0

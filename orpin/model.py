@@ -160,11 +160,12 @@ def search(decide):
         trial = next_trial
 
 
-def calibrate(corner, vos_shift=0.0, mirror_p=None, mirror_n=None, dac=None, cmp_offset=None):
-    """Code found by the search at Y of 2.1 V with the sense-FET at zero current."""
+def calibrate(corner, vos_shift=0.0, mirror_p=None, mirror_n=None, dac=None, cmp_offset=None,
+              ix=0.0):
+    """Code found by the search at Y of 2.1 V with the sense-FET at Ix, zero unless given."""
     dac = dac or corner.dac
     cmp_offset = corner.cmp_offset if cmp_offset is None else cmp_offset
-    core = core_current(0.0, corner, Y_CALIBRATION, vos_shift, mirror_p, mirror_n)
+    core = core_current(ix, corner, Y_CALIBRATION, vos_shift, mirror_p, mirror_n)
     threshold = comparator_current(cmp_offset)
 
     def decide(code):
@@ -174,10 +175,11 @@ def calibrate(corner, vos_shift=0.0, mirror_p=None, mirror_n=None, dac=None, cmp
     return search(decide)
 
 
-def residual(corner, code, vos_shift=0.0, mirror_p=None, mirror_n=None, dac=None):
-    """Offset at Z in run mode at each Y level after calibration to code."""
+def residual(corner, code, vos_shift=0.0, mirror_p=None, mirror_n=None, dac=None, ix=0.0):
+    """Iz in run mode at each Y level after calibration to code, with Ix held at
+    the current that the search saw."""
     dac = dac or corner.dac
-    return {level: core_current(0.0, corner, level, vos_shift, mirror_p, mirror_n) + dac.current(code)
+    return {level: core_current(ix, corner, level, vos_shift, mirror_p, mirror_n) + dac.current(code)
             for level in sorted(corner.laws)}
 
 

@@ -147,3 +147,62 @@ def test_model_without_a_y_level_fails():
     short = replace(short, laws={level: short.laws[level] for level in (2.1, 2.4)})
     with pytest.raises(model.ModelError, match="1.8"):
         drift_bench.model_drift(corner(0.0), short)
+
+
+# ----------------------------------------------------------------------------
+# Source current through the search
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, current", [(None, 0.0), ("2e-06", 2e-6), ("-2e-06", -2e-6)])
+def test_source_current_is_read(monkeypatch, text, current):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_ICAL", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_ICAL", text)
+    assert drift_bench.source_current() == current
+
+
+@pytest.mark.parametrize("text", ["two", "", "nan", "inf"])
+def test_garbled_source_current_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_ICAL", text)
+    with pytest.raises(model_bench.BenchError, match="is not a current"):
+        drift_bench.source_current()
+
+
+@pytest.mark.parametrize("deck", [drift_bench.TOP, drift_bench.DRIFT])
+def test_decks_take_the_source_current(tmp_path, deck):
+    made = drift_bench.with_current(deck, -2e-6, tmp_path)
+    text = made.read_text()
+    assert ".param ical = -2e-06" in text
+    assert drift_bench.CURRENT_LINE not in text
+    assert text.count("\n") == deck.read_text().count("\n")
+
+
+@pytest.mark.parametrize("text, found", [("* no current here\n", 0),
+                                         (".param ical = 0\n.param ical = 0\n", 2)])
+def test_deck_without_one_current_line_fails(tmp_path, text, found):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(model_bench.BenchError, match=f"found {found}"):
+        drift_bench.with_current(deck, 2e-6, tmp_path / "out")
+
+
+# The search removes the current that it saw along with the offset, so the
+# offset is Iz less only the source current beyond it.
+@pytest.mark.parametrize("current", [2e-6, -2e-6])
+def test_offsets_count_the_searched_current_as_trimmed(current):
+    plain = drift_bench.read_offsets(log("drift_offsets.txt"), "drift_offsets.txt")
+    offsets = drift_bench.read_offsets(log("drift_offsets.txt"), "drift_offsets.txt", current)
+    assert offsets == pytest.approx({level: plain[level] + current for level in plain}, abs=1e-12)
+
+
+def test_model_trims_the_searched_current():
+    # +2 uA in the search is eight LSBs that the sinks take, so the code is
+    # 40 and the held corner's 0.3 LSB is all that is left.
+    code, held = drift_bench.model_drift(corner(0.0), corner(0.3), 2e-6)
+    assert code == 40
+    assert held == pytest.approx({1.8: 0.3 * LSB, 2.1: 0.3 * LSB, 2.4: 0.3 * LSB}, abs=1e-12)
+
+    code, held = drift_bench.model_drift(corner(0.0), corner(-0.3), -2e-6)
+    assert code == 24
+    assert held == pytest.approx({1.8: -0.3 * LSB, 2.1: -0.3 * LSB, 2.4: -0.3 * LSB}, abs=1e-12)
