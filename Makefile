@@ -13,7 +13,8 @@ COSIM     := $(BUILD)/cosim
 COSIM_LIB := $(COSIM)/orpin_sar_cosim.so
 RTL       := rtl/orpin_sar.sv rtl/orpin_sar_cosim.sv
 
-LAYOUT    := $(BUILD)/layout/orpin_core.gds
+LAYOUTS   := orpin_core orpin_comparator
+LAYOUT    := $(foreach cell,$(LAYOUTS),$(BUILD)/layout/$(cell).gds)
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all cosim netlists layout layout-png test signoff check top power datasheet crossings crossing-runs clean
@@ -47,22 +48,23 @@ netlists:
 	$(PYTHON) scripts/orpin_dac.py
 
 # ----------------------------------------------------------------------------
-# Layout of the conveyor core
+# Layouts of the conveyor core and the comparator
 # ----------------------------------------------------------------------------
 
 # Magic exits 0 after a script error, so the log and the GDS are checked.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/orpin_core.tcl
-	rm -rf $(BUILD)/layout
+$(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/orpin_core.tcl \
-	    < /dev/null > $(BUILD)/layout/magic.log 2>&1
-	@! grep -n "Error" $(BUILD)/layout/magic.log
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< \
+	    < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@! grep -n "Error" $(BUILD)/layout/$*.log
 	@test -f $@ || { echo "error: $@ was not built" >&2; exit 1; }
 
 layout-png: $(LAYOUT)
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $(LAYOUT) doc/orpin_core_layout.png
+	$(foreach cell,$(LAYOUTS),$(KLAYOUT_PYTHON) scripts/layout_png.py \
+	    $(BUILD)/layout/$(cell).gds doc/$(cell)_layout.png &&) true
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
