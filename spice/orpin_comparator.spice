@@ -46,15 +46,4 @@ xm21 outb    out     stack_m vddl sky130_fd_pr__pfet_01v8     w=2   l=0.15 nf=1 
 xm22 outb    set     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.25 as=0.25 pd=2  ps=2  $ as xm18
 xm23 outb    out     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.25 as=0.25 pd=2  ps=2  $ as xm18
 
-* wire loads, estimated
-cw_tail    tail    vss 2f
-cw_drain_p drain_p vss 2f
-cw_drain_m drain_m vss 2f
-cw_latch_p latch_p vss 5f
-cw_latch_m latch_m vss 5f
-cw_set     set     vss 2f
-cw_reset   reset   vss 2f
-cw_outb    outb    vss 2f
-cw_stack_p stack_p vss 2f
-cw_stack_m stack_m vss 2f
 .ends
