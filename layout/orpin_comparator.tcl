@@ -4,7 +4,7 @@
 
 set out      build/layout
 set gap      0.5
-set tpitch   0.6
+set tpitch   0.55
 set twidth   0.4
 set gencells [dict create]
 
@@ -182,9 +182,9 @@ proc row {name device l w cx cy units spec order body} {
 
 # body track of row NAME tied to both sides of the ring around it
 proc tie {name net ringbox} {
-    global rows
+    global rows twidth
     lassign $ringbox x1 y1 x2 y2
-    hwire metal2 $rows($name,$net) $x1 $x2 0.5
+    hwire metal2 $rows($name,$net) $x1 $x2 $twidth
     via $x1 $rows($name,$net) 1 2
     via $x2 $rows($name,$net) 1 2
 }
@@ -320,9 +320,13 @@ row tail nfet_01v8 0.15 2 0 0 {T U} \
     {T {1 vss tail clk top} U {1 tail vss clk top}} {vss tail} vss
 set tailring [ringrows p tail]
 
-set pair [dict create A {2 tail drain_p inp top} B {2 tail drain_m inm bot}]
-row in nfet_05v0_nvt 1.5 2.5 0 7.3 {d A B B A d} $pair \
-    {drain_p tail vss drain_m} vss
+# The outer tracks are both on vss, and each drain contact faces the other
+# drain across a gap, so that both drains have the same neighbours.
+set pair [dict create A {1 tail drain_p inp top} B {1 drain_m tail inm bot} \
+                      a {1 drain_p tail inp top} b {1 tail drain_m inm bot}]
+set y [expr {[lindex $tailring 3] + 2.0 + 2.5 + 0.305 + 1.2}]
+row in nfet_05v0_nvt 1.5 5 0 $y {d A B b a d} $pair \
+    {vss drain_p tail drain_m guard} vss
 set inring [ringrows P in]
 
 # ----------------------------------------------------------------------------
@@ -331,7 +335,8 @@ set inring [ringrows P in]
 
 set latchn [dict create A {1 drain_p latch_p latch_m top} \
                         B {1 latch_m drain_m latch_p bot}]
-row nl nfet_01v8 1 4 0 15.6 {d A B d} $latchn \
+set y [expr {[lindex $inring 3] + 2.0 + 2.305 + 1.2}]
+row nl nfet_01v8 1 4 0 $y {d A B d} $latchn \
     {drain_p latch_p vss latch_m drain_m} vss
 set nlring [ringrows p nl]
 
@@ -341,11 +346,13 @@ set nlring [ringrows p nl]
 
 set latchp [dict create A {1 vddl latch_p latch_m top} \
                         B {1 latch_m vddl latch_p bot}]
-row pl pfet_01v8 1 4 0 25.25 {d A B d} $latchp {latch_p vddl latch_m} vddl
+set y [expr {[lindex $nlring 3] + 2.6 + 2.35 + 1.2}]
+row pl pfet_01v8 1 4 0 $y {d A B d} $latchp {latch_p vddl latch_m} vddl
 
-set pre [dict create E {1 vddl drain_p clk top} F {1 vddl latch_p clk top} \
-                     G {1 latch_m vddl clk top} H {1 drain_m vddl clk top}]
-row pc pfet_01v8 1 4 0 32.75 {d E F G H d} $pre \
+# clk on both sides of the row, so that it passes both drains alike
+set pre [dict create E {1 vddl drain_p clk top} F {1 vddl latch_p clk bot} \
+                     G {1 latch_m vddl clk bot} H {1 drain_m vddl clk top}]
+row pc pfet_01v8 1 4 0 [expr {$rows(pl,y) + 7.5}] {d E F G H d} $pre \
     {drain_p latch_p vddl latch_m drain_m} vddl
 set pring [ringrows n {pl pc}]
 rect nwell {*}[grow $pring 0.6]
@@ -353,8 +360,12 @@ rect nwell {*}[grow $pring 0.6]
 # ----------------------------------------------------------------------------
 # Latch node buffers and SR latch
 # ----------------------------------------------------------------------------
+# Above the precharge row and mirrored about the centre line: the buffer of
+# latch_p and the NOR that set drives on the left, those of latch_m and
+# reset on the right. A few tenths of a femtofarad more on one latch node
+# moves the offset by millivolts, so both nodes see the same wiring.
 
-set mid   $rows(pl,y)
+set mid   [expr {[lindex $pring 3] + 7.6}]
 set pedge [expr {$mid + 2.8}]
 set nedge [expr {$mid - 3.25}]
 set prail [expr {$mid + 6.8}]
@@ -362,31 +373,30 @@ set nrail [expr {$mid - 5.6}]
 set t1    [expr {$mid + 5.3}]
 set t2    [expr {$mid + 5.9}]
 set b1    [expr {$mid - 4.55}]
-set line  [dict create latch_p -0.6 latch_m 0.6 set -1.8 reset 1.8 \
-                       out -1.2 outb 1.2]
+set line  [dict create outb -1.2 latch -0.6 set 0.6 out 1.2]
 dict for {net dy} $line { set lines($net) [expr {$mid + $dy}] }
+set lines(reset) $lines(set)
 
-set c1 16.0
-set c2 18.5
-set c3 21.0
-set c4 23.5
-set c5 26.0
-set c6 28.5
+set c6 -6.25
+set c5 -3.75
+set c1 -1.25
+set c2  1.25
+set c3  3.75
+set c4  6.25
 
 # name    x   pmos nmos              p left, right      n left, right
-column c1 $c1 1 0.5 $pedge $nedge $prail $nrail -   $t1  -  $b1
-column c2 $c2 1 0.5 $pedge $nedge $prail $nrail -   $t1  -  $b1
-column c3 $c3 2 0.5 $pedge $nedge $prail $nrail -   $t2  -  $b1
-column c4 $c4 2 0.5 $pedge $nedge $prail $nrail $t2 $t1  -  $b1
-column c5 $c5 2 0.5 $pedge $nedge $prail $nrail -   $t2  -  $b1
-column c6 $c6 2 0.5 $pedge $nedge $prail $nrail $t2 $t1  -  $b1
+column c6 $c6 2 0.5 $pedge $nedge $prail $nrail $t1 $t2  $b1 -
+column c5 $c5 2 0.5 $pedge $nedge $prail $nrail $t2 -    $b1 -
+column c1 $c1 1 0.5 $pedge $nedge $prail $nrail -   $t1  -   $b1
+column c2 $c2 1 0.5 $pedge $nedge $prail $nrail $t1 -    $b1 -
+column c3 $c3 2 0.5 $pedge $nedge $prail $nrail -   $t2  -   $b1
+column c4 $c4 2 0.5 $pedge $nedge $prail $nrail $t2 $t1  -   $b1
 
-set lx1 [expr {$c1 - 1.4}]
-set lx2 [expr {$c6 + 1.6}]
-strap n $lx1 $lx2 $prail
-strap p $lx1 $lx2 $nrail
-rect nwell [expr {$lx1 - 0.6}] [expr {$pedge - 0.4}] \
-           [expr {$lx2 + 0.6}] [expr {$prail + 0.6}]
+set lx 8.0
+strap n -$lx $lx $prail
+strap p -$lx $lx $nrail
+rect nwell [expr {-$lx - 0.6}] [expr {$pedge - 0.4}] \
+           [expr {$lx + 0.6}] [expr {$prail + 0.6}]
 
 # ============================================================================
 # Wiring
@@ -397,9 +407,24 @@ rect nwell [expr {$lx1 - 0.6}] [expr {$pedge - 0.4}] \
 # ----------------------------------------------------------------------------
 
 tie tail vss $tailring
-tie in vss $inring
+foreach net {vss guard} { tie in $net $inring }
 tie nl vss $nlring
 foreach name {pl pc} { tie $name vddl $pring }
+
+# Second-metal shields over the ring edges above and below each latch row,
+# so that the gate lines of latch_p and latch_m see the same rail at the
+# same distance and nothing beyond it.
+proc shield {y x1 x2} {
+    global twidth
+    hwire metal2 $y $x1 $x2 $twidth
+    via $x1 $y 1 2
+    via $x2 $y 1 2
+}
+lassign $nlring x1 y1 x2 y2
+foreach y [list $y1 $y2] { shield $y $x1 $x2 }
+lassign $pring x1 y1 x2 y2
+set y [expr {$rows(pl,y) - $y1 + $rows(pl,y)}]
+foreach y [list $y1 $y] { shield $y $x1 $x2 }
 
 # substrate rings joined on first metal
 vwire metal1 [lindex $tailring 0] [lindex $tailring 3] [lindex $inring 1] 0.29
@@ -408,10 +433,19 @@ foreach x [list [lindex $nlring 0] [lindex $nlring 2]] {
     vwire metal1 $x [lindex $inring 3] [lindex $nlring 1] 0.29
 }
 
-# logic rails to the latch rings
-hwire metal1 $prail [lindex $pring 2] $lx1 0.29
-vwire metal1 [lindex $nlring 2] [lindex $nlring 3] $nrail 0.29
-hwire metal1 $nrail [lindex $nlring 2] $lx1 0.29
+# logic rails: vddl down both sides to the precharge ring, vss on second
+# metal past that ring to the latch's substrate ring
+set top [lindex $pring 3]
+foreach side {-1 1} {
+    set x [expr {$side * ($lx + 0.6)}]
+    vwire metal1 $x $top $prail 0.29
+    hwire metal1 $top $x [expr {$side * [lindex $pring 2]}] 0.29
+    hwire metal1 $prail $x [expr {$side * $lx}] 0.29
+}
+via -$lx $nrail 1 2
+via [lindex $nlring 0] [lindex $nlring 3] 1 2
+vwire metal2 -$lx [lindex $nlring 3] $nrail 0.4
+hwire metal2 [lindex $nlring 3] -$lx [lindex $nlring 0] 0.4
 
 # ----------------------------------------------------------------------------
 # StrongARM nets
@@ -425,41 +459,42 @@ vwire metal3 0 $rows(tail,tail) $rows(in,tail)
 # drains of the pair, one column each side
 foreach {net x} {drain_p -2.4 drain_m 2.4} {
     foreach name {in nl pc} { via $x $rows($name,$net) 2 3 }
-    vwire metal3 $x $rows(in,$net) $rows(pc,$net)
+    vwire metal3 $x $rows(in,drain_p) $rows(pc,drain_m)
 }
 
 # latch nodes: tracks and the opposite pair's gates
 foreach {net x gates} {latch_p -1.6 {nl,bot pl,bot} latch_m 1.6 {nl,top pl,top}} {
     foreach name {nl pl pc} { via $x $rows($name,$net) 2 3 }
     foreach line $gates { via $x $rows($line) 2 3 }
-    vwire metal3 $x $rows(nl,bot) $rows(pc,$net)
+    vwire metal3 $x $rows(nl,bot) $lines(latch)
 }
 
-# clock to the tail and precharge gates
-set clkx -4.6
-tap tail top $clkx
-via $clkx $rows(pc,top) 2 3
-vwire metal3 $clkx $rows(tail,top) $rows(pc,top)
+# clock to the tail and precharge gates, one column each side
+foreach x {-4.6 4.6} {
+    tap tail top $x
+    foreach line {bot top} { via $x $rows(pc,$line) 2 3 }
+    vwire metal3 $x $rows(tail,top) $rows(pc,top)
+}
 
 # ----------------------------------------------------------------------------
 # Latch nodes to the buffers
 # ----------------------------------------------------------------------------
 
-hwire metal2 $lines(latch_p) $rows(pl,x2) $c1 $twidth
-hwire metal2 $lines(latch_m) $rows(pl,x2) $c2 $twidth
-via $c1 $lines(latch_p) 1 2
-via $c2 $lines(latch_m) 1 2
+foreach {x gate} [list -1.6 $c1 1.6 $c2] {
+    via $x $lines(latch) 2 3
+    via $gate $lines(latch) 1 2
+    hwire metal2 $lines(latch) $x $gate 0.4
+}
 
 # ----------------------------------------------------------------------------
 # SR latch
 # ----------------------------------------------------------------------------
 
-# set and reset: buffer drains to the opposite NOR's gate
-foreach {net col gate} [list set c1 $c5 reset c2 $c3] {
-    set x [expr {$cols($col,right) + 0.78}]
-    hwire metal2 $t1 $cols($col,right) $x 0.3
-    hwire metal2 $b1 $cols($col,right) $x 0.3
-    hwire metal2 $lines($net) $x $gate 0.3
+# set and reset: buffer drains to the NOR beside each
+foreach {net col side x gate} [list set c1 right -2.5 $c5 reset c2 left 2.5 $c3] {
+    hwire metal2 $t1 $cols($col,$side) $x 0.3
+    hwire metal2 $b1 $cols($col,$side) $x 0.3
+    hwire metal2 $lines($net) $x $gate 0.4
     foreach y [list $t1 $b1 $lines($net)] { via $x $y 2 3 }
     vwire metal3 $x $t1 $b1 0.3
     via $gate $lines($net) 1 2
@@ -467,14 +502,16 @@ foreach {net col gate} [list set c1 $c5 reset c2 $c3] {
 
 # PMOS series nodes
 hwire metal2 $t2 $cols(c3,right) $cols(c4,left) 0.3
-hwire metal2 $t2 $cols(c5,right) $cols(c6,left) 0.3
+hwire metal2 $t2 $cols(c5,left) $cols(c6,right) 0.3
 
-# out and outb: NOR outputs to the other NOR's gate
-foreach {net first second gate} [list out c3 c4 $c6 outb c5 c6 $c4] {
-    set x [expr {$cols($second,right) + 0.78}]
-    hwire metal2 $t1 $cols($second,right) $x 0.3
-    hwire metal2 $b1 $cols($first,right) $x 0.3
-    hwire metal2 $lines($net) $x $gate 0.3
+# out and outb: NOR outputs across to the other NOR's gate
+set outx  [expr {$cols(c4,right) + 0.78}]
+set outbx [expr {$cols(c6,left) - 0.78}]
+foreach {net x first second gate} [list out $outx c3,right c4,right $c6 \
+                                        outb $outbx c5,left c6,left $c4] {
+    hwire metal2 $t1 $cols($second) $x 0.3
+    hwire metal2 $b1 $cols($first) $x 0.3
+    hwire metal2 $lines($net) $x $gate 0.4
     foreach y [list $t1 $b1 $lines($net)] { via $x $y 2 3 }
     vwire metal3 $x $t1 $b1 0.3
     via $gate $lines($net) 1 2
@@ -491,7 +528,7 @@ tap tail top $edge 2 2
 pin inp metal2 $edge $rows(in,top)
 pin inm metal2 $edge $rows(in,bot)
 pin clk metal2 $edge $rows(tail,top)
-pin out metal3 [expr {$cols(c4,right) + 0.78}] $mid
+pin out metal3 $outx $mid
 pin vddl metal1 [lindex $pring 0] $rows(pl,y)
 pin vss metal1 [lindex $inring 0] $rows(in,y)
 
