@@ -78,6 +78,7 @@ signoff: all
 	@echo "open items, signoff/pending:"
 	@grep -v -e '^#' -e '^$$' signoff/pending
 	$(SIGNOFF) run signoff/orpin_core.toml
+	$(SIGNOFF) run signoff/orpin_comparator.toml
 	$(SIGNOFF) run signoff/orpin.toml
 
 check: test signoff
