@@ -168,6 +168,43 @@ its 32-unit PMOS source and its NMOS sinks follow VDD differently. No
 attempt is recorded yet. The row stays open in signoff/pending until the
 DAC is reworked.
 
+### 2.6 Wiring imbalance of the drawn comparator
+
+The first drawn comparator (layout/orpin_comparator.tcl of commit 7952322,
+with the buffers and the SR latch to the right of the StrongARM) passed LVS,
+but with its extracted wiring it gave the same decision for both signs of
+5 mV, so decision_time printed nothing at any corner (`signoff run -j 2
+signoff/orpin_comparator.toml --only lvs,pex,spec` with that layout and the
+bench and configuration of commit da94c08). Its extraction put 0.71 fF more
+wiring on latch_m than on latch_p (23.04 against 22.33 fF), because the line
+of latch_m to its buffer was 2.5 um longer and passed the other buffer, and
+0.43 fF more on drain_m than on drain_p. The input pair's tracks ran drain_p,
+tail, vss, drain_m, so drain_p lay beside tail (3.46 against 1.00 fF), and
+the single clock column ran on the drain_p side. The latch nodes carry only
+a few tens of femtofarads, so an imbalance of this size is an offset of
+several mV. In the schematic, 0.5 fF added to latch_m alone moved the trip
+point from between -2 and 0 mV to between -6 and -4 mV (a staircase deck run
+by hand at tt, not kept).
+
+The layout was mirrored about its centre line (commit ca5fce3). The input
+pair's tracks run vss, drain_p, tail, drain_m, vss, with the two drains'
+contacts facing each other; the clock runs on both sides of the precharge
+row and up both sides of the block; the buffers and the SR latch sit above
+the precharge row with latch_p's half on the left and latch_m's on the
+right; and second-metal shields over the ring edges keep each latch row's
+gate lines at the same distance from a rail, away from the clock lines.
+The extraction now gives 23.68 and 23.76 fF on latch_p and latch_m and
+21.00 and 20.93 fF on drain_p and drain_m, and `signoff run -j 2
+signoff/orpin_comparator.toml` on commit 1e5de03 ends SIGNOFF PASS with a
+decision time of 1.00 to 7.06 ns over the five corners.
+
+The extracted wiring (about 20 fF on each latch and drain node, against the
+5 and 2 fF estimated) slows the decision. On the whole-loop comparator bench
+the worst decision time went from 2.96 to 4.18 ns at tt, from 1.93 to
+7.05 ns at ss_cold and from 3.67 to 5.05 ns at ss_hot (`signoff sim -j 1
+signoff/orpin.toml comparator --corner C`, schematic with wire loads on
+commit c633ede, extracted on commit a9a8c13), against 330 ns.
+
 ## 3 Bias and power good
 
 ### 3.1 Supply sensitivity of the beta multiplier
