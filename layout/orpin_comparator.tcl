@@ -261,6 +261,14 @@ proc ringrows {type names {margin 1.2}} {
     return $box
 }
 
+# second-metal line on a rail, with a via to the ring at each end
+proc shield {y x1 x2} {
+    global twidth
+    hwire metal2 $y $x1 $x2 $twidth
+    via $x1 $y 1 2
+    via $x2 $y 1 2
+}
+
 proc grow {box d} {
     lassign $box x1 y1 x2 y2
     return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
@@ -287,11 +295,11 @@ proc column {name x pw nw pedge nedge prail nrail pleft pright nleft nright} {
     set ngate [expr {$nedge + [padgap nfet]}]
     vwire metal1 $x [expr {$ngate + 0.05}] [expr {$pgate - 0.05}] 0.3
 
-    foreach {side end rail} [list left $pleft $prail right $pright $prail] {
+    foreach {side end} [list left $pleft right $pright] {
         set sx [expr {$x + ($side eq "left" ? -$pitch : $pitch) / 2.0}]
         set cols($name,$side) $sx
         if {$end eq ""} continue
-        set y [expr {$end eq "-" ? $rail : $end}]
+        set y [expr {$end eq "-" ? $prail : $end}]
         vwire metal1 $sx $py $y 0.23
         if {$end ne "-"} { via $sx $y 1 2 }
     }
@@ -319,6 +327,8 @@ snap internal
 row tail nfet_01v8 0.15 2 0 0 {T U} \
     {T {1 vss tail clk top} U {1 tail vss clk top}} {vss tail} vss
 set tailring [ringrows p tail]
+
+# Each ring, or the n-well around it, sits 2 um above the ring below.
 
 # The outer tracks are both on vss, and each drain contact faces the other
 # drain across a gap, so that both drains have the same neighbours.
@@ -373,8 +383,8 @@ set nrail [expr {$mid - 5.6}]
 set t1    [expr {$mid + 5.3}]
 set t2    [expr {$mid + 5.9}]
 set b1    [expr {$mid - 4.55}]
-set line  [dict create outb -1.2 latch -0.6 set 0.6 out 1.2]
-dict for {net dy} $line { set lines($net) [expr {$mid + $dy}] }
+set offsets [dict create outb -1.2 latch -0.6 set 0.6 out 1.2]
+dict for {net dy} $offsets { set lines($net) [expr {$mid + $dy}] }
 set lines(reset) $lines(set)
 
 set c6 -6.25
@@ -411,20 +421,13 @@ foreach net {vss guard} { tie in $net $inring }
 tie nl vss $nlring
 foreach name {pl pc} { tie $name vddl $pring }
 
-# Second-metal shields over the ring edges above and below each latch row,
-# so that the gate lines of latch_p and latch_m see the same rail at the
-# same distance and nothing beyond it.
-proc shield {y x1 x2} {
-    global twidth
-    hwire metal2 $y $x1 $x2 $twidth
-    via $x1 $y 1 2
-    via $x2 $y 1 2
-}
+# Shields above and below each latch row, so that the gate lines of latch_p
+# and latch_m see the same rail at the same distance and nothing beyond it.
+# The upper one of the PMOS row mirrors its ring's lower edge.
 lassign $nlring x1 y1 x2 y2
 foreach y [list $y1 $y2] { shield $y $x1 $x2 }
 lassign $pring x1 y1 x2 y2
-set y [expr {$rows(pl,y) - $y1 + $rows(pl,y)}]
-foreach y [list $y1 $y] { shield $y $x1 $x2 }
+foreach y [list $y1 [expr {2 * $rows(pl,y) - $y1}]] { shield $y $x1 $x2 }
 
 # substrate rings joined on first metal
 vwire metal1 [lindex $tailring 0] [lindex $tailring 3] [lindex $inring 1] 0.29
