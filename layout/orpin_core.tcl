@@ -317,10 +317,11 @@ set rnwell [isolated rn]
 # ----------------------------------------------------------------------------
 
 # top plate first: zc, bottom plate gatep
-set mim {57.93 62.0}
-place [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30] {*}$mim
+set mim {62.93 67.0}
+place [generate sky130_fd_pr__cap_mim_m3_1 w 20 l 20] {*}$mim
 set res {78.0 58.0}
-place [generate sky130_fd_pr__res_high_po_1p41 l 14.3 guard 0] {*}$res
+set rlength 15
+place [generate sky130_fd_pr__res_high_po_1p41 l $rlength guard 0] {*}$res
 
 # ----------------------------------------------------------------------------
 # Keep-alive, in its own n-well on sup_hi above the N follower
@@ -339,8 +340,9 @@ rect nwell {*}[grow $karing 0.6]
 set mp1 [dict create A {2 vdd top_s1 sup_hi top} B {2 vdd top_s2 sup_hi top}]
 set mp2 [dict create A {2 top_s1 sup_hi pcas top} B {2 top_s2 top_s4 pcas top}]
 set abba5 {A B B A A B B A A B B A A B B A A B B A}
-row mp4 p 2 8  20 102.85 {d T U d} \
-    {T {2 vdd tail pbias top} U {2 vdd gaten pbias top}} {tail vdd gaten} vdd
+row mp4 p 2 8  25 102.85 {d T U S d} \
+    {T {4 vdd tail pbias top} U {2 vdd gaten pbias top} S {2 vdd gatep pbias top}} \
+    {tail vdd gaten gatep} vdd
 row mp1 p 2 10 70 115.5 [list d {*}$abba5 d] $mp1 {top_s1 vdd top_s2} vdd
 row mp2 p 1 10 70 129   [list d {*}$abba5 d] $mp2 {top_s1 sup_hi vdd top_s4 top_s2} vdd
 row mp3 p 1 10 70 142.5 [list d {*}[lrepeat 20 C] d] {C {2 top_s4 zi pcas2 top}} \
@@ -449,12 +451,18 @@ vwire metal3 108 $rows(rp,gatep) $rows(rp,top)
 via 73 $rows(fp,top) 2 3
 vwire metal3 73 $rows(fp,top) 76.5
 tap nl gatep 41 2 3
-hwire metal3 $rows(nl,gatep) 41 42.6 0.6
+hwire metal3 $rows(nl,gatep) 41 60 0.6
+vwire metal3 60 $rows(nl,gatep) 58.5 0.6
+
+# slew sources to gatep
+tap mp4 gatep 42
+vwire metal3 42 $rows(mp4,gatep) $rows(fp,top)
+via 42 $rows(fp,top) 2 3
 
 # stage to the zero resistor, resistor to the capacitor's top plate
 lassign $res rx ry
-set rlow  [expr {$ry - 8.15}]
-set rhigh [expr {$ry + 8.15}]
+set rlow  [expr {$ry - $rlength / 2.0 - 1.0}]
+set rhigh [expr {$ry + $rlength / 2.0 + 1.0}]
 tap nl bot $rx 2 2
 vwire metal2 $rx $rows(nl,bot) $rlow 0.5
 via $rx $rlow 1 2
