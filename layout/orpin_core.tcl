@@ -319,9 +319,14 @@ set rnwell [isolated rn]
 # top plate first: zc, bottom plate gatep
 set mim {62.93 67.0}
 place [generate sky130_fd_pr__cap_mim_m3_1 w 20 l 20] {*}$mim
+# zero resistor as two segments in series, joined at the top
 set res {78.0 58.0}
-set rlength 15
-place [generate sky130_fd_pr__res_high_po_1p41 l $rlength guard 0] {*}$res
+set rpitch 2.5
+set rlength 11.5
+foreach k {0 1} {
+    place [generate sky130_fd_pr__res_high_po_1p41 l $rlength guard 0] \
+        [expr {[lindex $res 0] + $k * $rpitch}] [lindex $res 1]
+}
 
 # ----------------------------------------------------------------------------
 # Keep-alive, in its own n-well on sup_hi above the N follower
@@ -461,14 +466,16 @@ via 42 $rows(fp,top) 2 3
 
 # stage to the zero resistor, resistor to the capacitor's top plate
 lassign $res rx ry
+set rx2   [expr {$rx + $rpitch}]
 set rlow  [expr {$ry - $rlength / 2.0 - 1.0}]
 set rhigh [expr {$ry + $rlength / 2.0 + 1.0}]
 tap nl bot $rx 2 2
 vwire metal2 $rx $rows(nl,bot) $rlow 0.5
 via $rx $rlow 1 2
-via $rx $rhigh 1 4
-vwire metal4 $rx $rhigh 79
-hwire metal4 79 $rx 60
+hwire metal1 $rhigh $rx $rx2 0.5
+via $rx2 $rlow 1 4
+vwire metal4 $rx2 $rlow 79
+hwire metal4 79 $rx2 60
 vwire metal4 60 79 74
 
 # x: both followers' sources and bodies

@@ -45,7 +45,8 @@ xfolp sup_lo gatep out out sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=1 ad=80 as=
 xkeep sup_lo pcas2 sup_hi sup_hi sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21 $ 0.45 to 0.7 V overdrive holds 16 to 21 uA over the corners
 
 * compensation
-xrz stage zc vss sky130_fd_pr__res_high_po_1p41 l=15 $ 3.7 kOhm at tt, zero past 1/gm of xgain for 60 deg at ss_hot
+xrz1 stage zr vss sky130_fd_pr__res_high_po_1p41 l=11.5 $ about 2.9 kOhm at tt; the pair's zero holds 60 deg at ss_hot and 45 deg at ff_hot, extracted
+xrz2 zr    zc vss sky130_fd_pr__res_high_po_1p41 l=11.5 $ second segment, so that the pair fits beside the capacitor
 xcc zc gatep sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, 20 V/us each way at ss_cold
 
 .ends orpin_opamp
