@@ -122,6 +122,87 @@ start-up file for the slope, not kept). The model's follower currents come
 from orpin_opamp alone, so the model leaves the keep-alive out; it cancels
 at ZI and moves only the mirrors' operating currents.
 
+### 1.5 X behind Y at the switch's turn-on: replicas halved
+
+The settle bench's turn-on case raises Y and the Norton source's node from
+1.8 to 2.4 V in 5 ns while Ix steps 0 to +100 uA (at 1 us) or 0 to -100 uA
+(at 4 us), and reads Iz - Ix 100 ns later (turnon_ua, design review R34 to
+R36). On the schematic of commit def4ac6 it gave 1.10 uA at tt and 13.2 uA
+at ss_cold, where X slewed at 7.1 V/us rising and 5.0 V/us falling, and the
+loop's unity-gain frequency at ss_hot was 7.3 MHz with 73.7 degrees
+(`signoff sim -j 1 signoff/orpin.toml settle --corner ss_cold --schematic`,
+and loop at ss_hot). X rises as fast as xsrc lifts gatep against the Miller
+capacitor and falls as fast as the tail pulls it, 20 uA into 1.8 pF at tt.
+
+The tail and xsrc were raised to four pbias units each (40 uA at tt), the
+Miller capacitor cut to 0.8 pF (20 x 20 um) and the zero resistor set to
+l = 15 um. The replicas were halved (xrepn 30/1, xrepp 80/1) to hold Iq at
+20 uA. That was wrong: a replica half the follower's width at the same
+current density gives the follower twice the replica's current, so Iq went
+to four times its old value (152 uA at ff_hot against 39 uA, read from an
+operating point of the rz bench's deck run by hand with signoff's start-up
+file). On this netlist, which was not committed (working tree on def4ac6),
+the schematic gave turnon_ua 0.375 uA and 24.1/22.8 V/us at ss_cold, 25.4 MHz
+and 71.1 degrees at ss_hot, but r_z fell to 28.1 MOhm at ff_hot, against
+50 MOhm (`signoff sim -j 1 signoff/orpin.toml rz --corner ff_hot
+--schematic`). Replicas of twice the followers' width (120 um and 320 um)
+would hold Iq, at twice their area and a wider core.
+
+### 1.6 Slew sources on gatep
+
+The second stage's added 20 uA now enters gatep directly through two pbias
+units (xslew1, xslew2) beside the replica string, so the replicas stay 1:1
+with the followers and Iq stays at the 20 uA of xsrc. xgain sinks 40 uA
+and stays twice xload2 at twice its current. While X rises xgain is off and
+both sources charge the Miller capacitor, and while X falls the 40 uA tail
+does. On the schematic of commit d74b378 the settle bench gave turnon_ua
+0.449 uA at ss_cold with 29.4/22.0 V/us, the loop 23.8 MHz and 64.5 degrees
+at ss_hot, and r_z 76.2 MOhm at ff_hot.
+
+The layout (commit 685c5e1) widened the source row to four tail fingers,
+two xsrc fingers and two slew fingers, each 8 um, and shrank the capacitor.
+On the extracted core the turn-on figures held (0.525 uA at ss_cold, 22.6
+and 21.7 V/us), but the loop lost about 10 degrees to the wiring: 57.7
+degrees at ss_hot, under the plan's 60, and 42.7 degrees at ff_hot, under
+the stability row's 45 (`signoff sim -j 1 signoff/orpin.toml loop --corner
+ff_hot`).
+
+### 1.7 Zero resistor doubled
+
+A sweep of the zero resistor's length on the schematic (l = 15, 19 and 23 um)
+raised the phase margin at ff_hot from 53.1 to 59.7 and 64.6 degrees and at
+ss_hot from 64.5 to 71.7 and 77.9 degrees, and the unity-gain frequency
+with it. The 23 um resistor would not fit between the NMOS mirror's ring and
+the keep-alive's well, so it is drawn as two 11.5 um segments side by side,
+joined at the top in first metal (xrz1 and xrz2, commit ab04177). The
+extracted core then meets every row of the core benches at every corner, as
+the following table shows. Each figure is from `signoff sim -j 1
+signoff/orpin.toml BENCH --corner C` on commit ab04177, with the core
+extracted from its GDS. The unity-gain frequency and the phase margin are
+the lowest of the loop bench's nine points, and the slew is the 10 to 90 %
+time of X on the rising and falling switch edges.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| turnon_ua | 0.270 | 0.525 | 0.176 | 0.229 | 0.189 |
+| turnon_200_ua | 0.054 | 0.205 | 0.066 | 0.076 | 0.120 |
+| (Y - X)/20 kOhm plus 1 pF dX/dt at 100 ns, uA, worst edge | 0.029 | 0.086 | 0.026 | 0.059 | 0.109 |
+| slew rising / falling, V/us | 30.4 / 41.5 | 22.5 / 21.9 | 37.6 / 36.9 | 30.0 / 45.7 | 57.2 / 86.0 |
+| settle_ua | 0.153 | 0.424 | 0.305 | 0.172 | 0.175 |
+| unity-gain frequency, MHz | 29.8 | 21.8 | 25.5 | 36.6 | 41.4 |
+| phase margin, degrees | 65.1 | 72.3 | 70.7 | 58.9 | 52.9 |
+
+The worst turn-on case is the -100 uA edge at ss_cold. There X has followed
+within 0.023 uA of the two terms, and the rest is the core's own settling
+of the NMOS mirror and the ncas line (Section 1.4), about 0.50 uA, at the
+edge of its 0.5 uA share. On the +100 uA edge X first dips by about
+0.1 V, while the source takes its 100 uA before the loop answers, and
+then overshoots. At tt it reaches 2.75 V 38 ns after the edge and is back
+within the row by 100 ns (a copy of the settle deck run by hand with
+signoff's start-up file). The rising slew on the extracted core is lower
+than on the schematic (30.4 against 47.4 V/us at tt) and still above 20 V/us
+at ss_cold.
+
 ## 2 Trim path
 
 ### 2.1 Comparator kickback on VREF
