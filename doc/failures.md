@@ -203,6 +203,17 @@ signoff's start-up file). The rising slew on the extracted core is lower
 than on the schematic (30.4 against 47.4 V/us at tt) and still above 20 V/us
 at ss_cold.
 
+The other core rows held on the same commit, extracted: bandwidth at least
+22.1 MHz (ss_hot), input resistance at most 8.1 ohm (ss_cold), output noise
+at most 9.30 nA (ff_hot), r_z at least 73.6 MOhm (ff_hot) and supply_shift
+within 0.073 uA (ff_cold). The mirrors' current at Ix = 0, followers and
+keep-alive, stays at 38.87 uA at tt (model bench), and the supply current
+at tt rose from 246 to 288 uA with the extra 40 uA of tail and slew sources
+(`signoff sim -j 1 signoff/orpin.toml top --corner tt --samples 0`).
+The drift bench gave trim_drift 0.223 uA at ss_cold, against 0.211 uA
+before, and 0.011 to 0.165 uA at the other corners (drift bench at each
+corner, `--samples 0`).
+
 ## 2 Trim path
 
 ### 2.1 Comparator kickback on VREF
