@@ -69,27 +69,53 @@ xpcas2b  pcas2   pcas2   pc2m    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=
 * DAC reference
 * ----------------------------------------------------------------------------
 
-* The unit current is vgs over a resistor. A short, narrow device at 5 uA
-* has a vgs whose temperature drift cancels that of the resistor, and whose
-* process shift offsets part of the resistor spread. A sum with the
-* beta-multiplier current gave a wider spread over the corners.
-xvgsf    vgsgate pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=4 as=4 pd=17 ps=17                 $ half of xpbias, 5 uA into xvgs
-xvgs     vgsgate vgstop  vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ short and narrow, see above
-xvgsfol  vgsdrn  vgsgate vgstop  vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=2 as=2 pd=9 ps=9                   $ follower, puts the vgs of xvgs on xrvgs
-xrvgs    vgstop  vss     vss           sky130_fd_pr__res_high_po    w=0.5 l=474                                        $ 320 kOhm, 3 uA at tt
-xvgsload vgsdrn  vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 nf=1 ad=6 as=6 pd=25 ps=25               $ turns the 3 uA around; long, see below
-xvgsout  vgsoutc vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 nf=1 ad=6 as=6 pd=25 ps=25               $ matches xvgsload
-xvgsoutc ndac    pcasin  vgsoutc vgsoutc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                 $ cascode in its own n-well on its source, see below
+* A PTAT cell sets dVBE of a 1:8 pair of PNPs across xrptat, and a follower
+* of its NMOS gate puts one VBE across xrvbe. Both resistors are n+
+* diffusion, the kit's tightest over its res corners, and the two currents
+* are summed into ndac in the share that cancels the resistor's own +1.4e-3
+* per K. Both resistors are 3 um wide so that the active-width shift of the
+* fet corners moves them by under 2 %.
 
-* xvgsoutc has up to 4 V across it at 5.5 V. Its n-well on its source
-* returns its impact-ionisation current through xvgsout, so the LSB moves
-* 0.4 % from 4.4 to 5.6 V at ss and -40 C, and with no diode under it the
-* reference is up from 2.4 V at sf and -40 C.
+* The three NMOS of the cell and the follower sit in isolated p-wells on
+* their sources. Their drains follow vdd, and with the body on the source the
+* LSB moves 0.8 % per volt instead of 1.1 % at tt. xvben runs at the density
+* of xptatn1 at tt, so vberes equals qe1 there. Away from tt the two densities
+* part, and the small PTAT term that this adds is part of the current share.
 
-* The power-good threshold follows the mismatch of xvgsload and xvgsout. At
-* 4/4 the pair moved it by 49 mV at 1 sigma at ss and -40 C, and at 12/12 it
-* moves it by 16 mV. The longer pair also loses less to channel-length
-* modulation, so the LSB is up to 0.5 % higher at -40 C than at 4/4.
+* PTAT cell, 1.6 uA each side
+xq1      vss     vss     qe1           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ one unit
+xq2a     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2b     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2c     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2d     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2e     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2f     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2g     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2h     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xrptat   ptattop qe2     vss           sky130_fd_pr__res_generic_nd w=3 l=850                                          $ 33.8 kOhm, 55 mV of dVBE at 1.6 uA
+xptatn1  ng      ng      qe1     qe1   sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ large, its offset adds to dVBE
+xptatn2  pg      ng      ptattop ptattop sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ matches xptatn1
+xptatp1  ptatpc  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ matches xptatp2; long, its ratio error adds to dVBE
+xptatpc  ng      pcasin  ptatpc  ptatpc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=10 as=10 pd=41 ps=41             $ cascode in its own n-well on its source
+xptatp2  pg      pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ diode of the PTAT cell
+
+* VBE branch, 10 uA
+xvben    vbed    ng      vberes  vberes sky130_fd_pr__nfet_g5v0d10v5 w=126 l=10 nf=1 ad=63 as=63 pd=253 ps=253         $ xptatn1 at the same current density at tt
+xrvbe    vberes  vss     vss           sky130_fd_pr__res_generic_nd w=3 l=1700                                         $ 67.6 kOhm, 10 uA
+xvbep    vbed    vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=1 ad=20 as=20 pd=81 ps=81             $ turns the VBE current around
+
+* sum into ndac
+xrefptat refsum  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ 1:1 copy of the PTAT current
+xrefvbe  refsum  vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 nf=1 ad=2.5 as=2.5 pd=11 ps=11            $ one eighth of the VBE current
+xrefc    ndac    pcasin  refsum  refsum sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                $ cascode in its own n-well on its source
+
+* start-up of the PTAT cell, the same scheme as kick
+xrstart1 rkick1  vss     vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, four in series, under 2 uA
+xrstart2 rkick2  vss     rkick1  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, four in series, under 2 uA
+xrstart3 rkick3  vss     rkick2  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, four in series, under 2 uA
+xrstart4 rkick   vss     rkick3  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, four in series, under 2 uA
+xrstartn rkick   ng      vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ ng sits a vgs over one VBE once the cell runs
+xrkick   pg      rkick   ng      vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ feeds xptatp2 into xptatn1 while the cell is dead
 
 * ndac, twelve DAC units at 3 uA
 xndac1a  ndacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
@@ -117,15 +143,22 @@ xndac11b ndac    ndac    ndacm11 vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=
 xndac12a ndacm12 ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
 xndac12b ndac    ndac    ndacm12 vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
 
+* The feeders of pdac see the drain voltage of the DAC's sinks through
+* xpdacc, whose gate is on vddl as the steering switches' are. xpdacc sits in
+* an isolated p-well on its source, so its impact-ionisation current returns
+* through the feeders. With its body on vss that current reached pdac, and
+* the code-32 current moved 29 nA from 4.5 to 5.5 V at tt.
+
 * pdac, four DAC units each way at 1 uA
 xpdacn1a pdacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
-xpdacn1b pdac    ndac    pdacm1  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn1b pdacf   ndac    pdacm1  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
 xpdacn2a pdacm2  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
-xpdacn2b pdac    ndac    pdacm2  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn2b pdacf   ndac    pdacm2  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
 xpdacn3a pdacm3  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
-xpdacn3b pdac    ndac    pdacm3  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn3b pdacf   ndac    pdacm3  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
 xpdacn4a pdacm4  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
-xpdacn4b pdac    ndac    pdacm4  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn4b pdacf   ndac    pdacm4  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacc   pdac    vddl    pdacf   pdacf sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5                   $ as xon of the DAC at four units, so the feeders see the sinks' drain voltage
 xpdac1   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
 xpdac2   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
 xpdac3   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
@@ -193,10 +226,19 @@ cw_kick1   kick1   vss 2f
 cw_kick2   kick2   vss 2f
 cw_kick3   kick3   vss 2f
 cw_kick    kick    vss 5f
-cw_vgsgate vgsgate vss 2f
-cw_vgstop  vgstop  vss 2f
-cw_vgsdrn  vgsdrn  vss 2f
-cw_vgsoutc vgsoutc vss 2f
+cw_ng      ng      vss 5f
+cw_pg      pg      vss 5f
+cw_qe1     qe1     vss 2f
+cw_qe2     qe2     vss 2f
+cw_ptattop ptattop vss 2f
+cw_ptatpc  ptatpc  vss 2f
+cw_vbed    vbed    vss 2f
+cw_vberes  vberes  vss 2f
+cw_refsum  refsum  vss 2f
+cw_rkick1  rkick1  vss 2f
+cw_rkick2  rkick2  vss 2f
+cw_rkick3  rkick3  vss 2f
+cw_rkick   rkick   vss 5f
 cw_ndacm1  ndacm1  vss 2f
 cw_ndacm2  ndacm2  vss 2f
 cw_ndacm3  ndacm3  vss 2f
@@ -213,6 +255,7 @@ cw_pdacm1  pdacm1  vss 2f
 cw_pdacm2  pdacm2  vss 2f
 cw_pdacm3  pdacm3  vss 2f
 cw_pdacm4  pdacm4  vss 2f
+cw_pdacf   pdacf   vss 2f
 cw_sense   sense   vss 5f
 cw_sensem  sensem  vss 2f
 cw_sensetap sensetap vss 2f
