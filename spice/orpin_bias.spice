@@ -92,21 +92,23 @@ xq2e     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40        
 xq2f     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
 xq2g     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
 xq2h     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
-xrptat   ptattop qe2     vss           sky130_fd_pr__res_generic_nd w=3 l=850                                          $ 33.8 kOhm, 55 mV of dVBE at 1.6 uA
-xptatn1  ng      ng      qe1     qe1   sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ large, its offset adds to dVBE
-xptatn2  pg      ng      ptattop ptattop sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ matches xptatn1
-xptatp1  ptatpc  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ matches xptatp2; long, its ratio error adds to dVBE
+xrptat   ptattop qe2     vss           sky130_fd_pr__res_generic_nd w=5 l=689                                          $ 33.8 kOhm, 55 mV of dVBE at 1.6 uA
+xptatn1  ng      ng      qe1     qe1   sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161             $ large, its offset adds to dVBE
+xptatn2  ptatnc  ng      ptattop ptattop sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161             $ matches xptatn1
+xptatnc  pg      ng      ptatnc  vss   sky130_fd_pr__nfet_05v0_nvt  w=10 l=1.5 nf=1 ad=5 as=5 pd=21 ps=21              $ native cascode on ng, holds the drain of xptatn2 near that of the diode
+xptatp1  ptatpc  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161            $ matches xptatp2; long, its ratio error adds to dVBE
 xptatpc  ng      pcasin  ptatpc  ptatpc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=10 as=10 pd=41 ps=41             $ cascode in its own n-well on its source
-xptatp2  pg      pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ diode of the PTAT cell
+xptatp2  pg      pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161            $ diode of the PTAT cell
 
 * VBE branch, 10 uA
-xvben    vbed    ng      vberes  vberes sky130_fd_pr__nfet_g5v0d10v5 w=126 l=10 nf=1 ad=63 as=63 pd=253 ps=253         $ xptatn1 at the same current density at tt
-xrvbe    vberes  vss     vss           sky130_fd_pr__res_generic_nd w=3 l=1700                                         $ 67.6 kOhm, 10 uA
-xvbep    vbed    vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=1 ad=20 as=20 pd=81 ps=81             $ turns the VBE current around
+xvben    vbenc   ng      vberes  vberes sky130_fd_pr__nfet_g5v0d10v5 w=250 l=20 nf=1 ad=125 as=125 pd=501 ps=501        $ xptatn1 at the same current density at tt
+xvbenc   vbed    ng      vbenc   vss   sky130_fd_pr__nfet_05v0_nvt  w=60 l=1.5 nf=1 ad=30 as=30 pd=121 ps=121          $ native cascode on ng, as xptatnc at its density
+xrvbe    vberes  vss     vss           sky130_fd_pr__res_generic_nd w=5 l=1309                                         $ 67.6 kOhm, 10 uA
+xvbep    vbed    vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=1 ad=80 as=80 pd=321 ps=321             $ turns the VBE current around
 
 * sum into ndac
-xrefptat refsum  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=1 ad=10 as=10 pd=41 ps=41             $ 1:1 copy of the PTAT current
-xrefvbe  refsum  vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 nf=1 ad=2.5 as=2.5 pd=11 ps=11            $ one eighth of the VBE current
+xrefptat refsum  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=1 ad=20 as=20 pd=81 ps=81              $ 1:1 copy of the PTAT current
+xrefvbe  refsum  vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21            $ one eighth of the VBE current
 xrefc    ndac    pcasin  refsum  refsum sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                $ cascode in its own n-well on its source
 
 * start-up of the PTAT cell, the same scheme as kick
@@ -234,6 +236,8 @@ cw_ptattop ptattop vss 2f
 cw_ptatpc  ptatpc  vss 2f
 cw_vbed    vbed    vss 2f
 cw_vberes  vberes  vss 2f
+cw_ptatnc  ptatnc  vss 2f
+cw_vbenc   vbenc   vss 2f
 cw_refsum  refsum  vss 2f
 cw_rkick1  rkick1  vss 2f
 cw_rkick2  rkick2  vss 2f
