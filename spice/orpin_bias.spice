@@ -73,16 +73,18 @@ xpcas2b  pcas2   pcas2   pc2m    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=
 * of its NMOS gate puts one VBE across xrvbe. Both resistors are n+
 * diffusion, the kit's tightest over its res corners, and the two currents
 * are summed into ndac in the share that cancels the resistor's own +1.4e-3
-* per K. Both resistors are 3 um wide so that the active-width shift of the
-* fet corners moves them by under 2 %.
+* per K. The width of 5 um is a compromise. The fet corners shift the
+* diffusion width by 45 nm, which moves a 3 um resistor by 1.5 %, and the
+* junction under a wider one leaks enough at 125 C to lift the LSB by
+* several percent at the same current.
 
 * The three NMOS of the cell and the follower sit in isolated p-wells on
-* their sources. Their drains follow vdd, and with the body on the source the
-* LSB moves 0.8 % per volt instead of 1.1 % at tt. xvben runs at the density
-* of xptatn1 at tt, so vberes equals qe1 there. Away from tt the two densities
-* part, and the small PTAT term that this adds is part of the current share.
+* their sources. Native cascodes with their gates on ng hold the drains of
+* xptatn2 and xvben near ng, where the diode xptatn1 has its own, so the
+* cell loses no headroom and the LSB moves 0.4 % per volt at tt. xvben runs
+* at about the density of xptatn1, so vberes is within 10 mV of qe1 at tt.
 
-* PTAT cell, 1.6 uA each side
+* PTAT cell, 3.2 uA each side
 xq1      vss     vss     qe1           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ one unit
 xq2a     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
 xq2b     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
@@ -92,24 +94,24 @@ xq2e     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40        
 xq2f     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
 xq2g     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
 xq2h     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
-xrptat   ptattop qe2     vss           sky130_fd_pr__res_generic_nd w=5 l=689                                          $ 33.8 kOhm, 55 mV of dVBE at 1.6 uA
-xptatn1  ng      ng      qe1     qe1   sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161             $ large, its offset adds to dVBE
-xptatn2  ptatnc  ng      ptattop ptattop sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161             $ matches xptatn1
-xptatnc  pg      ng      ptatnc  vss   sky130_fd_pr__nfet_05v0_nvt  w=10 l=1.5 nf=1 ad=5 as=5 pd=21 ps=21              $ native cascode on ng, holds the drain of xptatn2 near that of the diode
-xptatp1  ptatpc  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161            $ matches xptatp2; long, its ratio error adds to dVBE
-xptatpc  ng      pcasin  ptatpc  ptatpc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=10 as=10 pd=41 ps=41             $ cascode in its own n-well on its source
-xptatp2  pg      pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161            $ diode of the PTAT cell
+xrptat   ptattop qe2     vss           sky130_fd_pr__res_generic_nd w=5 l=710                                          $ 17.0 kOhm, 54 mV of dVBE at 3.2 uA
+xptatn1  ng      ng      qe1     qe1   sky130_fd_pr__nfet_g5v0d10v5 w=60 l=20 nf=1 ad=30 as=30 pd=121 ps=121             $ large, its offset adds to dVBE
+xptatn2  ptatnc  ng      ptattop ptattop sky130_fd_pr__nfet_g5v0d10v5 w=60 l=20 nf=1 ad=30 as=30 pd=121 ps=121           $ matches xptatn1
+xptatnc  pg      ng      ptatnc  vss   sky130_fd_pr__nfet_05v0_nvt  w=10 l=1.5 nf=1 ad=5 as=5 pd=21 ps=21              $ native cascode, see above
+xptatp1  ptatpc  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161             $ matches xptatp2; large, its ratio error adds to dVBE
+xptatpc  ng      pcasin  ptatpc  ptatpc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=10 as=10 pd=41 ps=41              $ cascode in its own n-well on its source
+xptatp2  pg      pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161             $ diode of the PTAT cell
 
-* VBE branch, 10 uA
-xvben    vbenc   ng      vberes  vberes sky130_fd_pr__nfet_g5v0d10v5 w=250 l=20 nf=1 ad=125 as=125 pd=501 ps=501        $ xptatn1 at the same current density at tt
-xvbenc   vbed    ng      vbenc   vss   sky130_fd_pr__nfet_05v0_nvt  w=60 l=1.5 nf=1 ad=30 as=30 pd=121 ps=121          $ native cascode on ng, as xptatnc at its density
-xrvbe    vberes  vss     vss           sky130_fd_pr__res_generic_nd w=5 l=1309                                         $ 67.6 kOhm, 10 uA
-xvbep    vbed    vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=1 ad=80 as=80 pd=321 ps=321             $ turns the VBE current around
+* VBE branch, 22 uA
+xvben    vbenc   ng      vberes  vberes sky130_fd_pr__nfet_g5v0d10v5 w=380 l=20 nf=1 ad=190 as=190 pd=761 ps=761          $ xptatn1 scaled to its current
+xvbenc   vbed    ng      vbenc   vss   sky130_fd_pr__nfet_05v0_nvt  w=60 l=1.5 nf=1 ad=30 as=30 pd=121 ps=121          $ xptatnc at the same density
+xrvbe    vberes  vss     vss           sky130_fd_pr__res_generic_nd w=5 l=1350                                         $ 32.3 kOhm
+xvbep    vbed    vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=1 ad=80 as=80 pd=321 ps=321           $ turns the VBE current around
 
-* sum into ndac
-xrefptat refsum  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=1 ad=20 as=20 pd=81 ps=81              $ 1:1 copy of the PTAT current
-xrefvbe  refsum  vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21            $ one eighth of the VBE current
-xrefc    ndac    pcasin  refsum  refsum sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                $ cascode in its own n-well on its source
+* sum into ndac, 2.95 uA at tt
+xrefptat refsum  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=1 ad=20 as=20 pd=81 ps=81               $ half the PTAT current
+xrefvbe  refsum  vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21                 $ a sixteenth of the VBE current
+xrefc    ndac    pcasin  refsum  refsum sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                  $ cascode in its own n-well on its source
 
 * start-up of the PTAT cell, the same scheme as kick
 xrstart1 rkick1  vss     vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, four in series, under 2 uA
