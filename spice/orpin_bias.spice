@@ -114,13 +114,19 @@ xrefvbe  refsum  vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 nf
 xrefc    ndac    pcasin  refsum  refsum sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                  $ cascode in its own n-well on its source
 
 * start-up of the PTAT cell
-* A quarter of the PTAT current is compared with a sliver of nbias, and xrkick
-* feeds ng until the cell carries about a third of its current. A detector on
-* the voltage of ng alone let the cell go at a tenth of its current on a
-* 100 us ramp, where its loop gain is near one and it crept for tens of us.
-xrsense  rkick   pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=10 as=10 pd=41 ps=41              $ a quarter of xptatp2
-xrsink   rkick   nbias   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ about a fortieth of xnbias
-xrkick   ng      rkick   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3                $ feeds ng while rkick is low
+* A quarter of the PTAT current is compared with a sliver of nbias, and
+* xptatkick feeds xptatp2 into xptatn1 until the cell carries about a third
+* of its current. A detector on the voltage of ng alone let the cell go at a
+* small fraction of its current on a 100 us ramp, where its loop gain is near
+* one and it crept for tens of us. xptatkick also lets ng drain into pg while
+* vdd falls below a volt. With ng held up by its gates and pg pulled under
+* ground through the PMOS gates, the junctions of xrptat went into forward
+* bias and the simulation of the ramp stopped there.
+xptatsense ptatkick pg    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=10 as=10 pd=41 ps=41              $ a quarter of xptatp2
+xptatsink ptatkick nbias  vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ about a fortieth of xnbias
+xptatinvp ptatkickb ptatkick vdd  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ minimum
+xptatinvn ptatkickb ptatkick vss  vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ minimum
+xptatkick pg      ptatkickb ng    vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ feeds xptatp2 into xptatn1 while ptatkick is low
 
 * ndac, twelve DAC units at 3 uA
 xndac1a  ndacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
@@ -242,7 +248,8 @@ cw_vberes  vberes  vss 2f
 cw_ptatnc  ptatnc  vss 2f
 cw_vbenc   vbenc   vss 2f
 cw_refsum  refsum  vss 2f
-cw_rkick   rkick   vss 5f
+cw_ptatkick ptatkick vss 5f
+cw_ptatkickb ptatkickb vss 2f
 cw_ndacm1  ndacm1  vss 2f
 cw_ndacm2  ndacm2  vss 2f
 cw_ndacm3  ndacm3  vss 2f
