@@ -75,8 +75,8 @@ xpcas2b  pcas2   pcas2   pc2m    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=
 * are summed into ndac in the share that cancels the resistor's own +1.4e-3
 * per K. The width of 5 um is a compromise. The fet corners shift the
 * diffusion width by 45 nm, which moves a 3 um resistor by 1.5 %, and the
-* junction under a wider one leaks enough at 125 C to lift the LSB by
-* several percent at the same current.
+* junction under a 6 um one leaks enough at 125 C to lift the LSB by about
+* 3 % at the same current.
 
 * The three NMOS of the cell and the follower sit in isolated p-wells on
 * their sources. Native cascodes with their gates on ng hold the drains of
@@ -179,10 +179,10 @@ xpdac4   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 n
 * Power good
 * ----------------------------------------------------------------------------
 
-* VDD threshold, 3.70 V at tt and 3.59 V to 3.88 V over the corners, with
-* 0.26 V to 0.30 V of hysteresis. The string's current is copied 1:1 by
+* VDD threshold, 3.63 V at tt and 3.55 V to 3.72 V over the corners, with
+* 0.25 V to 0.29 V of hysteresis. The string's current is copied 1:1 by
 * xsensec against four sinks on ndac. Every pair is long and in strong
-* inversion, which holds the threshold within about 45 mV at 1 sigma at ss
+* inversion, which holds the threshold within about 20 mV at 1 sigma at ss
 * and -40 C. At about 2 uA the sense stack sits near its zero-temperature-
 * coefficient point, so its vsg stays between 1.80 V and 1.87 V over the
 * corners. The sinks hang on ndac rather than pdac, which saves two mirror
