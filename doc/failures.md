@@ -168,6 +168,15 @@ its 32-unit PMOS source and its NMOS sinks follow VDD differently. No
 attempt is recorded yet. The row stays open in signoff/pending until the
 DAC is reworked.
 
+The DAC's part is mended in 3.15. The feeders of pdac now see the sinks'
+drain voltage through a cascode on vddl, and the dac bench prints the
+movement at code 32 as supply_shift_ua. On the netlist of commit c633ede
+that figure was 0.063 to 0.075 uA at tt, ss_cold and ff_hot (`signoff sim
+-j 1 signoff/orpin.toml dac --corner C --samples 0` with the bench of commit
+70b5270), and on commit 70b5270 it is 0.0008 to 0.0042 uA at the eleven
+corners. The rz bench has not been run on that commit, so the row stays
+open.
+
 ## 3 Bias and power good
 
 ### 3.1 Supply sensitivity of the beta multiplier
@@ -210,7 +219,7 @@ delay node to VDD once the inverter has switched, so good rises once. It
 rises 14.3 to 64.3 us after VDD passes 4.2 V (startup bench, signoff run
 of 2026-12-24).
 
-### 3.7 DAC reference at the crossing corners (open)
+### 3.7 DAC reference at the crossing corners (mended, see 3.15 to 3.17)
 
 The DAC's unit current is a vgs over a res_high_po resistor, and over the
 five corners the kit pairs slow transistors with high resistors, which
@@ -227,6 +236,13 @@ resistance of res_high_po alone moves by -14.8% and +13.8% at its corners,
 which takes a ratio of 1.34 out of the row's 1.35, so no vgs over this
 resistor can hold the row at the crossed corners. It is not mended: no
 attempt at the crossed corners is recorded yet, and the row stays open.
+
+The reference was replaced by a PTAT current and a VBE current over n+
+diffusion (3.15 to 3.17). On commit 70b5270 the dac bench meets dac_lsb and
+dac_span at the six crossing corners, with an LSB of 0.2214 to 0.2791 uA and
+a half span of 6.86 uA or more (`signoff sim -j 1
+corners/orpin_crossings.toml dac --corner C`), and the section is closed.
+`make crossings` has not been run on that commit.
 
 ### 3.8 good falling during calibration at ss and -40 C with low passives (comparator rebuilt in 3.14)
 
@@ -473,6 +489,136 @@ types are not, the mismatch draws of every later device moved for the same
 seeds, as in 3.13: dac_carry_mismatch at tt is now 0.025 uA (was 0.048 uA),
 and 0.033 to 0.036 uA at the three cold crossings (were 0.062 to 0.070 uA),
 with no change to the DAC.
+
+### 3.15 DAC reference over n+ diffusion, first attempt
+
+The VGS/R reference of 3.7 (xvgs, xrvgs and its mirror) was replaced by a
+sum of two currents over the same resistor type. A PTAT cell sets the dVBE
+of a 1:8 pair of pnp_05v5 devices (W3p40L3p40) across xrptat, and an NMOS
+follower of the cell's gate puts one VBE across xrvbe. Both resistors are
+res_generic_nd, whose sheet resistance moves 10 % each way at the res
+corners of the combined continuous models, and their share in the sum
+cancels the resistor's temperature coefficient of +1.42e-3 per K. In this
+attempt the cell ran at 1.6 uA a side with 20/10 mirrors and a 20/10 NMOS
+pair, the VBE branch at 10 uA, and both resistors were 3 um wide.
+
+The same commit mended the supply shift of 2.5. The four NMOS feeders of
+pdac had pdac on their drains, which follows VDD. They now see the drain
+voltage of the DAC's sinks through xpdacc, whose gate is on vddl like the
+steering switches'. With xpdacc's body on vss its impact-ionisation current
+still reached pdac, and the code-32 current moved 29 nA from 4.5 to 5.5 V
+at tt (`signoff sim` of a probe deck of the dac bench's circuit, not kept).
+In an isolated p-well on its source that current returns through the
+feeders. The dac bench prints the same movement as supply_shift_ua (code 32,
+run mode, ZI at 2.5 V), held by the row dac_supply_shift, and a row
+dac_lsb_mismatch holds the LSB over the eight fixed-seed samples.
+
+The figures on commit 3524709 are given in the following table
+(`signoff sim -j 1 signoff/orpin.toml dac --corner C` and `signoff sim -j 1
+corners/orpin_crossings.toml dac --corner C`, each with the eight samples
+that the command runs at its corner).
+
+| Figure | Five corners | Six crossing corners |
+|---|---|---|
+| dac_lsb | 0.2257 to 0.2746 uA | 0.2215 to 0.2780 uA |
+| dac_span | 7.00 uA or more | 6.87 uA or more |
+| dac_supply_shift | 0.0009 to 0.0034 uA | 0.0007 to 0.0027 uA |
+| dac_lsb_mismatch, mean less and plus 3 sigma | 0.2084 to 0.2946 uA | 0.2065 to 0.3010 uA |
+
+Every nominal row was met. dac_lsb_mismatch was missed at the four outer
+corners and at x_ss_cold_rc_low and x_ff_hot_rc_high, because the LSB's
+sigma was 2.5 % at tt. Runs of the eight samples at tt with one group of
+devices enlarged at a time (on the working tree after commit 3524709) took
+the sigma from 2.54 % to 2.29 % with the NMOS pair at 80/20, to 1.33 % with
+the cell's PMOS mirror and its output copy at 40/20 as well, and to 1.26 %
+with the VBE mirror four times larger. The LSB also moved 0.8 % per volt at
+tt through the drains of the cell's NMOS, which follow VDD.
+
+### 3.16 DAC reference, second attempt
+
+The cell's NMOS pair went to 80/20 and its PMOS mirror to 80/20, the three
+NMOS of the cell and the follower into isolated p-wells on their sources,
+and native cascodes (nfet_05v0_nvt, gates on ng) were put on the drains of
+xptatn2 and xvben, so that both drains sit near ng like the diode xptatn1.
+The natives need no bias of their own and cost no headroom, and they took
+the supply sensitivity of the LSB to 0.45 % per volt at tt. A probe with the
+resistors at 6 um showed the LSB rising about 3 % from -40 to 125 C. The junctions under a diffusion resistor
+leak into the substrate at 125 C in proportion to its area, which grows as
+the square of its width at one resistance. The resistors were set to 5 um
+at twice the current (3.2 uA a side, about 20 uA in the VBE branch), which
+keeps the leakage, relative to the current, below that of the 3 um
+resistors at the first current,
+while the 45 nm active-width shift of the fet corners moves them by 0.9 %
+instead of 1.5 %.
+
+On commit 4fcff1d (the same commands as 3.15) every dac row was met at the
+eleven corners: dac_lsb 0.2228 to 0.2730 uA over the five corners and 0.2197
+to 0.2777 uA at the crossings, dac_span 6.81 uA or more, and
+dac_lsb_mismatch from 0.2147 to 0.2848 uA. Power good failed instead. The
+cell's start-up copied the kick scheme of the beta multiplier, which lets go
+once ng passes a threshold voltage. On the 100 us ramp the cell was then
+left at a fraction of its current, where its loop gain is near one, and it
+crept for tens of microseconds. The good bench at tt printed no figure
+(`signoff sim -j 1 signoff/orpin.toml good --corner tt --samples 0` on the
+netlist of commit 4fcff1d), and on the next commit, with the same start-up, the startup bench printed only
+the delay of the 1 us ramp (`signoff sim -j 1 signoff/orpin.toml startup
+--corner tt` on commit f7b58ce).
+
+### 3.17 DAC reference, third attempt
+
+Three changes followed. The follower ran at twice the current density of
+xptatn1, which put vberes 64 mV under qe1 at tt and made that offset a
+function of the fet corner, so the pair went to 60/20 and the follower to
+380/20, and vberes is now within 10 mV of qe1 at tt. The resistors were
+re-centred (xrptat 710 um, xrvbe 1350 um) so that the crossed-passive
+corners sit at equal margins (commit f7b58ce). The start-up now compares a
+quarter of the cell's current with about a fortieth of nbias, and kicks
+until the cell carries about a third of its current (commit 5aec4c1). The
+startup bench then printed both delays at the eleven corners, but the good
+bench stopped with "Timestep too small" at node ptattop at nine of them,
+with VDD falling below a volt. The large gate area held ng up, the PMOS
+gates pulled pg under ground as VDD fell, and the path through xptatn2 took
+ptattop with it until the junctions of xrptat were forward biased. In a
+trial copy with an ideal resistor in place of xrptat (and the cell's PMOS
+halved), the good bench at tt ended normally. The kick
+device now sits between pg and ng behind an inverter, as the beta
+multiplier's does, so ng drains into pg while VDD falls (commit 70b5270).
+The start-up devices of 5aec4c1 also reused the name xrsense of the
+power-good string, which the renaming removed.
+
+The figures on commit 70b5270 are given in the following table (the dac
+commands of 3.15, `signoff sim -j 1 signoff/orpin.toml startup --corner C`
+and its crossings form, `signoff sim -j 1 signoff/orpin.toml good --corner
+C` and its crossings form, and `signoff sim -j 2 signoff/orpin.toml good
+--corner ss_cold` for the samples).
+
+| Figure | Five corners | Six crossing corners | Limit |
+|---|---|---|---|
+| dac_lsb | 0.2247 to 0.2753 uA | 0.2214 to 0.2791 uA | 0.2125 to 0.2875 uA |
+| dac_span | 6.97 uA or more | 6.86 uA or more | at least 6.8 uA |
+| dac_lsb_mismatch, mean less and plus 3 sigma | 0.2186 to 0.2821 uA | 0.2154 to 0.2871 uA | 0.2125 to 0.2875 uA |
+| dac_carry_mismatch, 3 sigma | 0.040 uA or less | 0.040 uA or less | within 0.06 uA |
+| dac_supply_shift | 0.0010 to 0.0042 uA | 0.0008 to 0.0035 uA | within 0.03 uA |
+| dac_zi_shift | 0.0088 uA or less | 0.0138 uA or less | at most 0.03 uA |
+| dac_half | 0.460 to 0.468 | 0.460 to 0.469 | 0.4 to 0.6 |
+| good_rise | 3.55 to 3.72 V | 3.60 to 3.70 V | at most 4.25 V |
+| good_hold | 3.30 to 3.43 V | 3.36 to 3.44 V | at most 4.0 V |
+| bias_current | 5.86 to 18.40 uA | 6.70 to 13.59 uA | 5 to 20 uA |
+| startup | 6.72 us or less | 6.48 us or less | at most 10 us |
+
+Every row of the dac, good and startup benches is met at the eleven
+corners. The LSB moves by -0.6 % from ss_cold to ss_hot and by +0.4 % from
+ff_cold to ff_hot. Over the samples at ss_cold the rising threshold has a
+sigma of 19 mV (44 mV before), so good_rise_mismatch reads 3.74 V and
+good_hold_mismatch 3.46 V. The margins left at the crossings are small:
+dac_lsb_mismatch reaches 0.2871 uA at x_ss_cold_rc_low and dac_span 6.86 uA
+at x_ff_hot_rc_high. The startup bench settles later than before, in
+6.72 us at ss_cold against 3.25 us on commit c633ede (`signoff sim -j 1
+signoff/orpin.toml startup --corner ss_cold` on that commit), and good now
+rises 15.3 to 74.4 us after VDD passes 4.2 V (14.9 to 64.4 us in 3.14).
+
+The resistors' spread, +11.1 and -9.1 % in current, uses most of the
+window, and the LSB's sigma over the eight samples at tt is 0.9 %.
 
 ## 4 Benches
 
