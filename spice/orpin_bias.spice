@@ -205,12 +205,15 @@ xsink4   lowb    ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=
 xclearn  clear   lowb    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
 xclearp  clear   lowb    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
 
-* delay, a quarter unit into 2.9 pF
+* delay, a quarter unit into 2.3 pF
+* The PTAT cell of the DAC reference starts a few us later than the old VGS
+* reference did, and at ss and -40 C the search then ended after 104 us in
+* the top bench. The capacitor went from 2.9 pF to 2.3 pF to win that back.
 xtimer1  timer1  pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
 xtimer2  timer2  pdac    timer1  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
 xtimer3  timer3  pdac    timer2  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
 xtimer4  timer   pdac    timer3  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
-xctimer  timer   vss                   sky130_fd_pr__cap_mim_m3_1   w=38 l=38                                          $ 2.9 pF, about 40 us at tt
+xctimer  timer   vss                   sky130_fd_pr__cap_mim_m3_1   w=34 l=34                                          $ 2.3 pF, about 35 us at tt
 xreset   timer   clear   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ clears the delay while vdd is low
 xdead    timer   kick    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ clears the delay while the loop is dead, against leakage at hot
 
