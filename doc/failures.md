@@ -566,7 +566,7 @@ the delay of the 1 us ramp (`signoff sim -j 1 signoff/orpin.toml startup
 
 ### 3.17 DAC reference, third attempt
 
-Three changes followed. The follower ran at twice the current density of
+Four changes followed. The follower ran at twice the current density of
 xptatn1, which put vberes 64 mV under qe1 at tt and made that offset a
 function of the fet corner, so the pair went to 60/20 and the follower to
 380/20, and vberes is now within 10 mV of qe1 at tt. The resistors were
@@ -575,13 +575,13 @@ corners sit at equal margins (commit f7b58ce). The start-up now compares a
 quarter of the cell's current with about a fortieth of nbias, and kicks
 until the cell carries about a third of its current (commit 5aec4c1). The
 startup bench then printed both delays at the eleven corners, but the good
-bench stopped with "Timestep too small" at node ptattop at nine of them,
-with VDD falling below a volt. The large gate area held ng up, the PMOS
+bench stopped with "Timestep too small" at node ptattop at six of the ten
+corners it ran (tt, ff_cold and the four cold crossings), with VDD falling
+below a volt. The large gate area held ng up, the PMOS
 gates pulled pg under ground as VDD fell, and the path through xptatn2 took
 ptattop with it until the junctions of xrptat were forward biased. In a
 trial copy with an ideal resistor in place of xrptat (and the cell's PMOS
-halved), the good bench at tt ended normally. The kick
-device now sits between pg and ng behind an inverter, as the beta
+halved), the good bench at tt ended normally. The kick device now sits between pg and ng behind an inverter, as the beta
 multiplier's does, so ng drains into pg while VDD falls (commit 70b5270).
 The start-up devices of 5aec4c1 also reused the name xrsense of the
 power-good string, which the renaming removed.
@@ -614,8 +614,23 @@ good_hold_mismatch 3.46 V. The margins left at the crossings are small:
 dac_lsb_mismatch reaches 0.2871 uA at x_ss_cold_rc_low and dac_span 6.86 uA
 at x_ff_hot_rc_high. The startup bench settles later than before, in
 6.72 us at ss_cold against 3.25 us on commit c633ede (`signoff sim -j 1
-signoff/orpin.toml startup --corner ss_cold` on that commit), and good now
-rises 15.3 to 74.4 us after VDD passes 4.2 V (14.9 to 64.4 us in 3.14).
+signoff/orpin.toml startup --corner ss_cold` on that commit).
+
+The cell also starts later than the VGS reference did, and good rose 15.3
+to 74.4 us after VDD passed 4.2 V on commit 70b5270 (14.9 to 64.4 us in
+3.14). In the top bench at ss_cold good then rose at 82.3 us and the search
+ended at 109.5 us, after the bench's limit of 104 us, so the bench printed
+no figure (`signoff sim -j 1 signoff/orpin.toml top --corner ss_cold
+--samples 0` on commit 70b5270). The delay capacitor xctimer went from
+2.9 pF to 2.3 pF (commit 4c75d0d). Good now rises 10.3 to 62.7 us after VDD
+passes 4.2 V at the eleven corners, the shortest on the 100 us ramp at
+ff_hot, where VDD passes 3.7 V 9 us earlier. The same top run on the netlist
+of commit 4c75d0d, made in a copy of the tree, has good rising at 70.6 us,
+the search ending at 98.5 us, and every row of the bench met at ss_cold
+(offset 0.029 uA, offset_large 0.232 uA). On commit 4c75d0d the startup
+bench gives the settling times and bias currents of the table within
+0.01 us and 0.01 uA, and the good bench at ss_cold gives the same
+thresholds within 1 mV.
 
 The resistors' spread, +11.1 and -9.1 % in current, uses most of the
 window, and the LSB's sigma over the eight samples at tt is 0.9 %.
