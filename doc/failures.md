@@ -628,7 +628,7 @@ ff_hot, where VDD passes 3.7 V 9 us earlier. The same top run on the netlist
 of commit 4c75d0d, made in a copy of the tree, has good rising at 70.6 us,
 the search ending at 98.5 us, and every row of the bench met at ss_cold
 (offset 0.029 uA, offset_large 0.232 uA). The top bench on commit 4c75d0d
-meets every row at tt, ss_hot and ff_hot as well, with the search ending by
+meets every row at tt, ss_hot, ff_cold and ff_hot as well, with the search ending by
 82.5 us, an offset of 0.043 to 0.100 uA and a supply current of 265.8 uA at
 tt (`signoff sim -j 1 signoff/orpin.toml top --corner C --samples 0`).
 On commit 4c75d0d the startup
