@@ -69,27 +69,64 @@ xpcas2b  pcas2   pcas2   pc2m    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=
 * DAC reference
 * ----------------------------------------------------------------------------
 
-* The unit current is vgs over a resistor. A short, narrow device at 5 uA
-* has a vgs whose temperature drift cancels that of the resistor, and whose
-* process shift offsets part of the resistor spread. A sum with the
-* beta-multiplier current gave a wider spread over the corners.
-xvgsf    vgsgate pbias   vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=4 as=4 pd=17 ps=17                 $ half of xpbias, 5 uA into xvgs
-xvgs     vgsgate vgstop  vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ short and narrow, see above
-xvgsfol  vgsdrn  vgsgate vgstop  vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=2 as=2 pd=9 ps=9                   $ follower, puts the vgs of xvgs on xrvgs
-xrvgs    vgstop  vss     vss           sky130_fd_pr__res_high_po    w=0.5 l=474                                        $ 320 kOhm, 3 uA at tt
-xvgsload vgsdrn  vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 nf=1 ad=6 as=6 pd=25 ps=25               $ turns the 3 uA around; long, see below
-xvgsout  vgsoutc vgsdrn  vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 nf=1 ad=6 as=6 pd=25 ps=25               $ matches xvgsload
-xvgsoutc ndac    pcasin  vgsoutc vgsoutc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2 as=2 pd=9 ps=9                 $ cascode in its own n-well on its source, see below
+* A PTAT cell sets dVBE of a 1:8 pair of PNPs across xrptat, and a follower
+* of its NMOS gate puts one VBE across xrvbe. Both resistors are n+
+* diffusion, the kit's tightest over its res corners, and the two currents
+* are summed into ndac in the share that cancels the resistor's own +1.4e-3
+* per K. The width of 5 um is a compromise. The fet corners shift the
+* diffusion width by 45 nm, which moves a 3 um resistor by 1.5 %, and the
+* junction under a 6 um one leaks enough at 125 C to lift the LSB by about
+* 3 % at the same current.
 
-* xvgsoutc has up to 4 V across it at 5.5 V. Its n-well on its source
-* returns its impact-ionisation current through xvgsout, so the LSB moves
-* 0.4 % from 4.4 to 5.6 V at ss and -40 C, and with no diode under it the
-* reference is up from 2.4 V at sf and -40 C.
+* The three NMOS of the cell and the follower sit in isolated p-wells on
+* their sources. Native cascodes with their gates on ng hold the drains of
+* xptatn2 and xvben near ng, where the diode xptatn1 has its own, so the
+* cell loses no headroom and the LSB moves 0.4 % per volt at tt. xvben runs
+* at about the density of xptatn1, so vberes is within 10 mV of qe1 at tt.
 
-* The power-good threshold follows the mismatch of xvgsload and xvgsout. At
-* 4/4 the pair moved it by 49 mV at 1 sigma at ss and -40 C, and at 12/12 it
-* moves it by 16 mV. The longer pair also loses less to channel-length
-* modulation, so the LSB is up to 0.5 % higher at -40 C than at 4/4.
+* PTAT cell, 3.2 uA each side
+xq1      vss     vss     qe1           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ one unit
+xq2a     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2b     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2c     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2d     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2e     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2f     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2g     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xq2h     vss     vss     qe2           sky130_fd_pr__pnp_05v5_W3p40L3p40                                               $ eight units, one of eight
+xrptat   ptattop qe2     vss           sky130_fd_pr__res_generic_nd w=5 l=710                                          $ 17.0 kOhm, 54 mV of dVBE at 3.2 uA
+xptatn1  ng      ng      qe1     qe1   sky130_fd_pr__nfet_g5v0d10v5 w=60 l=20 nf=1 ad=30 as=30 pd=121 ps=121             $ large, its offset adds to dVBE
+xptatn2  ptatnc  ng      ptattop ptattop sky130_fd_pr__nfet_g5v0d10v5 w=60 l=20 nf=1 ad=30 as=30 pd=121 ps=121           $ matches xptatn1
+xptatnc  pg      ng      ptatnc  vss   sky130_fd_pr__nfet_05v0_nvt  w=10 l=1.5 nf=1 ad=5 as=5 pd=21 ps=21              $ native cascode, see above
+xptatp1  ptatpc  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161             $ matches xptatp2; large, its ratio error adds to dVBE
+xptatpc  ng      pcasin  ptatpc  ptatpc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=10 as=10 pd=41 ps=41              $ cascode in its own n-well on its source
+xptatp2  pg      pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=1 ad=40 as=40 pd=161 ps=161             $ diode of the PTAT cell
+
+* VBE branch, 22 uA
+xvben    vbenc   ng      vberes  vberes sky130_fd_pr__nfet_g5v0d10v5 w=380 l=20 nf=1 ad=190 as=190 pd=761 ps=761          $ xptatn1 scaled to its current
+xvbenc   vbed    ng      vbenc   vss   sky130_fd_pr__nfet_05v0_nvt  w=60 l=1.5 nf=1 ad=30 as=30 pd=121 ps=121          $ xptatnc at the same density
+xrvbe    vberes  vss     vss           sky130_fd_pr__res_generic_nd w=5 l=1350                                         $ 32.3 kOhm
+xvbep    vbed    vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=1 ad=80 as=80 pd=321 ps=321           $ turns the VBE current around
+
+* sum into ndac, 2.95 uA at tt
+xrefptat refsum  pg      vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=1 ad=20 as=20 pd=81 ps=81               $ half the PTAT current
+xrefvbe  refsum  vbed    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21                 $ a sixteenth of the VBE current
+xrefc    ndac    pcasin  refsum  refsum sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=4 as=4 pd=17 ps=17                  $ cascode in its own n-well on its source
+
+* start-up of the PTAT cell
+* A quarter of the PTAT current is compared with a sliver of nbias, and
+* xptatkick feeds xptatp2 into xptatn1 until the cell carries about a third
+* of its current. A detector on the voltage of ng alone let the cell go at a
+* small fraction of its current on a 100 us ramp, where its loop gain is near
+* one and it crept for tens of us. xptatkick also lets ng drain into pg while
+* vdd falls below a volt. With ng held up by its gates and pg pulled under
+* ground through the PMOS gates, the junctions of xrptat went into forward
+* bias and the simulation of the ramp stopped there.
+xptatsense ptatkick pg    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=10 as=10 pd=41 ps=41              $ a quarter of xptatp2
+xptatsink ptatkick nbias  vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ about a fortieth of xnbias
+xptatinvp ptatkickb ptatkick vdd  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ minimum
+xptatinvn ptatkickb ptatkick vss  vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ minimum
+xptatkick pg      ptatkickb ng    vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ feeds xptatp2 into xptatn1 while ptatkick is low
 
 * ndac, twelve DAC units at 3 uA
 xndac1a  ndacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
@@ -117,15 +154,22 @@ xndac11b ndac    ndac    ndacm11 vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=
 xndac12a ndacm12 ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
 xndac12b ndac    ndac    ndacm12 vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
 
+* The feeders of pdac see the drain voltage of the DAC's sinks through
+* xpdacc, whose gate is on vddl as the steering switches' are. xpdacc sits in
+* an isolated p-well on its source, so its impact-ionisation current returns
+* through the feeders. With its body on vss that current reached pdac, and
+* the code-32 current moved 29 nA from 4.5 to 5.5 V at tt.
+
 * pdac, four DAC units each way at 1 uA
 xpdacn1a pdacm1  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
-xpdacn1b pdac    ndac    pdacm1  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn1b pdacf   ndac    pdacm1  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
 xpdacn2a pdacm2  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
-xpdacn2b pdac    ndac    pdacm2  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn2b pdacf   ndac    pdacm2  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
 xpdacn3a pdacm3  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
-xpdacn3b pdac    ndac    pdacm3  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn3b pdacf   ndac    pdacm3  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
 xpdacn4a pdacm4  ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, lower half
-xpdacn4b pdac    ndac    pdacm4  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacn4b pdacf   ndac    pdacm4  vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7              $ DAC unit, upper half
+xpdacc   pdac    vddl    pdacf   pdacf sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5                   $ as xon of the DAC at four units, so the feeders see the sinks' drain voltage
 xpdac1   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
 xpdac2   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
 xpdac3   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, 0.25 uA
@@ -135,10 +179,10 @@ xpdac4   pdac    pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 n
 * Power good
 * ----------------------------------------------------------------------------
 
-* VDD threshold, 3.70 V at tt and 3.59 V to 3.88 V over the corners, with
-* 0.26 V to 0.30 V of hysteresis. The string's current is copied 1:1 by
+* VDD threshold, 3.63 V at tt and 3.55 V to 3.72 V over the corners, with
+* 0.25 V to 0.29 V of hysteresis. The string's current is copied 1:1 by
 * xsensec against four sinks on ndac. Every pair is long and in strong
-* inversion, which holds the threshold within about 45 mV at 1 sigma at ss
+* inversion, which holds the threshold within about 20 mV at 1 sigma at ss
 * and -40 C. At about 2 uA the sense stack sits near its zero-temperature-
 * coefficient point, so its vsg stays between 1.80 V and 1.87 V over the
 * corners. The sinks hang on ndac rather than pdac, which saves two mirror
@@ -161,12 +205,15 @@ xsink4   lowb    ndac    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 nf=
 xclearn  clear   lowb    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
 xclearp  clear   lowb    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84    $ squares up the slow comparator
 
-* delay, a quarter unit into 2.9 pF
+* delay, a quarter unit into 2.3 pF
+* The PTAT cell of the DAC reference starts a few us later than the old VGS
+* reference did, and at ss and -40 C the search then ended after 104 us in
+* the top bench. The capacitor went from 2.9 pF to 2.3 pF to win that back.
 xtimer1  timer1  pdac    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
 xtimer2  timer2  pdac    timer1  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
 xtimer3  timer3  pdac    timer2  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
 xtimer4  timer   pdac    timer3  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 nf=1 ad=0.75 as=0.75 pd=4 ps=4          $ DAC PMOS unit, four in series
-xctimer  timer   vss                   sky130_fd_pr__cap_mim_m3_1   w=38 l=38                                          $ 2.9 pF, about 40 us at tt
+xctimer  timer   vss                   sky130_fd_pr__cap_mim_m3_1   w=34 l=34                                          $ 2.3 pF, about 35 us at tt
 xreset   timer   clear   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ clears the delay while vdd is low
 xdead    timer   kick    vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3             $ clears the delay while the loop is dead, against leakage at hot
 
@@ -193,10 +240,19 @@ cw_kick1   kick1   vss 2f
 cw_kick2   kick2   vss 2f
 cw_kick3   kick3   vss 2f
 cw_kick    kick    vss 5f
-cw_vgsgate vgsgate vss 2f
-cw_vgstop  vgstop  vss 2f
-cw_vgsdrn  vgsdrn  vss 2f
-cw_vgsoutc vgsoutc vss 2f
+cw_ng      ng      vss 5f
+cw_pg      pg      vss 5f
+cw_qe1     qe1     vss 2f
+cw_qe2     qe2     vss 2f
+cw_ptattop ptattop vss 2f
+cw_ptatpc  ptatpc  vss 2f
+cw_vbed    vbed    vss 2f
+cw_vberes  vberes  vss 2f
+cw_ptatnc  ptatnc  vss 2f
+cw_vbenc   vbenc   vss 2f
+cw_refsum  refsum  vss 2f
+cw_ptatkick ptatkick vss 5f
+cw_ptatkickb ptatkickb vss 2f
 cw_ndacm1  ndacm1  vss 2f
 cw_ndacm2  ndacm2  vss 2f
 cw_ndacm3  ndacm3  vss 2f
@@ -213,6 +269,7 @@ cw_pdacm1  pdacm1  vss 2f
 cw_pdacm2  pdacm2  vss 2f
 cw_pdacm3  pdacm3  vss 2f
 cw_pdacm4  pdacm4  vss 2f
+cw_pdacf   pdacf   vss 2f
 cw_sense   sense   vss 5f
 cw_sensem  sensem  vss 2f
 cw_sensetap sensetap vss 2f
