@@ -246,7 +246,7 @@ The tgate bench gave 1037 ohm for tg_load at ss_hot, above the 1 kOhm of the
 plan. The gate's PMOS was widened to 12 um, and the figure is now 343 to
 870 ohm over the corners (tgate bench, signoff run of 2026-12-24).
 
-### 2.5 Offset against VDD after the trim (open)
+### 2.5 Offset against VDD after the trim (mended)
 
 The rz bench now steps VDD from 4.5 to 5.5 V in run mode at code 32 and
 Ix = 0 with Z held at 2.5 V, and prints the change of Iz (supply_shift_ua,
@@ -268,6 +268,13 @@ that figure was 0.063 to 0.075 uA at tt, ss_cold and ff_hot (`signoff sim
 70b5270), and on commit 70b5270 it is 0.0008 to 0.0042 uA at the eleven
 corners. The rz bench has not been run on that commit, so the row stays
 open.
+
+On the merged netlist of commit b6911ba (the new reference and the op-amp
+of Section 1.7, core extracted) the rz bench gave supply_shift_ua
+-0.0013 uA at tt and -0.030 uA at 3 sigma over eight samples there (mean
+-0.0016 uA, sigma 0.0095 uA), against 0.1 uA (`signoff sim -j 2
+signoff/orpin.toml rz --corner tt`), so supply_shift_mismatch is met and
+no longer listed.
 
 ### 2.6 Wiring imbalance of the drawn comparator
 
