@@ -272,7 +272,7 @@ open.
 On the merged netlist of commit b6911ba (the new reference and the op-amp
 of Section 1.7, core extracted) the rz bench gave supply_shift_ua
 -0.0013 uA at tt and -0.030 uA at 3 sigma over eight samples there (mean
--0.0016 uA, sigma 0.0095 uA), against 0.1 uA (`signoff sim -j 2
+-0.0014 uA, sigma 0.0095 uA), against 0.1 uA (`signoff sim -j 2
 signoff/orpin.toml rz --corner tt`), so supply_shift_mismatch is met and
 no longer listed.
 
