@@ -455,6 +455,105 @@ through dips of 0.3 and 0.5 V.
        0.2 V of the plan's headroom rule. Both stay saturated, and no gain
        row moves.
      - low
-     - Open. The cascode biases are to be set for the larger current, or
-       the rule restated with its reason.
-     - dc bench, row current_gain at ss_cold.
+     - The rule is restated for this pair (README, Section 2.1): it keeps
+       at least 0.2 V over vdsat everywhere but at ss, -40 C, 4.5 V and
+       +100 uA, where it keeps about 0.09 V and stays saturated. The
+       op-amp of R34 holds Iq, so the mirrors' current and this margin are
+       unchanged. Instead of a margin, the gain is held over mismatch at
+       that corner.
+     - dc bench, row current_gain_mismatch (3 sigma over eight samples at
+       ss_cold, at most 3 %), beside current_gain at every corner.
+
+
+7 Review of the plan for the switch edge and the DAC reference
+===============================================================
+
+The plan for the switch's turn-on edge, the DAC reference and the drawn
+comparator was reviewed against the design as built, by reading, hand
+calculation and runs kept outside the project. R34 came from those runs,
+and R35 to R39 from the reading of the plan. The table gives the findings
+and the runs that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - Run mode, code 32, peak-current-mode cycles at 1 MHz: at each
+       turn-on Y rises from 1.8 to 2.4 V in 5 ns while the source steps to
+       40 uA. X slewed at about 3.5 V/us at ss_cold and rang, so 100 ns
+       after the edge Iz - Ix was -15.1 uA at ss_cold and +35.0 uA at tt.
+       Until X follows, (Y - X)/20 kOhm never reaches Z.
+     - high
+     - The op-amp's tail and second stage run at 40 uA. The second
+       stage's added 20 uA enters gatep beside the replica string
+       (xslew1, xslew2), so Iq stays at 20 uA. The Miller capacitor is
+       0.8 pF with a 5.85 kOhm zero resistor, drawn as two segments
+       (doc/failures.md, Sections 1.5 to 1.7).
+     - settle bench, row turn_on_settling at every corner (at most 1 uA
+       100 ns after Y rises 1.8 to 2.4 V in 5 ns with 0 to +100 uA and
+       0 to -100 uA steps).
+   * - R35
+     - The settling row was given wholly to X, although the core's own
+       tail was already 0.46 uA and a ring near 10 MHz reads 63 uS through
+       the 1 pF at X.
+     - high
+     - The budget splits 0.45 uA for (Y - X)/20 kOhm and 1 pF dX/dt and
+       0.5 uA for the core. The bench prints both terms at 100 ns beside
+       Iz - Ix, and X's slew. The loop's unity-gain frequency at ss_hot is
+       25.5 MHz with 70.7 degrees (extracted, commit ab04177).
+     - settle bench printout; loop bench, row stability.
+   * - R36
+     - Raising the second stage's source alone would raise Iq with it,
+       through 1:1 replicas: about 410 uA of supply at tt and 20 MOhm of
+       r_z at ff_hot.
+     - medium
+     - Iq is held by the slew sources of R34. The mirrors carry 38.9 uA
+       at Ix = 0 at tt, as before (model bench, commit ab04177), and the
+       supply at tt rose by the 40 uA of tail and slew sources and the new
+       reference (README, Section 2).
+     - rz bench, row rz_output at every corner; top bench, row
+       supply_current; dc bench, row current_gain_mismatch.
+   * - R37
+     - The plan's draft took resistor spreads from files that the
+       sign-off does not load. In the loaded models res_high_po spreads
+       +13.8 and -14.8 %, so the LSB read 0.181 to 0.347 uA at the
+       crossing corners.
+     - high
+     - A new reference over n+ diffusion, the kit's tightest resistor
+       (10 % each way): a PTAT cell of a 1:8 pair of pnp_05v5 sets dVBE
+       across one resistor and a follower sets one VBE across another, and
+       their sum, trimmed in ratio, cancels the resistor's temperature
+       coefficient. The LSB is centred at 0.246 uA at tt
+       (doc/failures.md, Sections 3.15 to 3.17).
+     - dac bench, rows dac_lsb and dac_span at every corner and at the
+       crossing corners (make crossings), row dac_lsb_mismatch (3 sigma
+       over eight samples at tt).
+   * - R38
+     - ss, search at -40 C with 3.65 uA through the source, code held at
+       125 C: LSB/2, the core's drift, 4 % of LSB drift on 3.65 uA and Y
+       add to 0.45 to 0.51 uA against 0.5 uA.
+     - medium
+     - The LSB moves -0.6 % from ss_cold to ss_hot and +0.4 % from
+       ff_cold to ff_hot (dac bench, commit 70b5270), under the plan's 4 %.
+       The drift bench runs the search and holds the code with +2 and
+       -2 uA through the source.
+     - drift bench, row trim_drift_large at ss_cold, ss_hot, ff_cold and
+       ff_hot.
+   * - R39
+     - The planted fault dac_reference_half edited the resistor that the
+       new reference removes, the comparator's wire-load capacitors would
+       fail its LVS, the comparator had no locked configuration, and the
+       new runs lengthen CI.
+     - low
+     - The fault halves xrptat, the PTAT resistor, and raises the LSB by
+       about 58 % (no single resistor of the new reference doubles it).
+       The comparator's wire loads went when it was drawn, and
+       signoff/orpin_comparator.toml includes the locked limits. The CI
+       time is in the README.
+     - signoff run (faults, LVS, lock); the README's CI time.
