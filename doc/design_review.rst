@@ -557,3 +557,82 @@ and the runs that now cover them.
        signoff/orpin_comparator.toml includes the locked limits. The CI
        time is in the README.
      - signoff run (faults, LVS, lock); the README's CI time.
+
+
+8 Review of the turn-on repair and the new DAC reference
+========================================================
+
+The new op-amp and the new DAC reference were reviewed in turn, each by
+working cases through the merged netlists with the project's benches and
+with decks of the reviewer's own, kept outside the project. No finding is
+high. R41, R43 and R44 are open and listed in signoff/pending. The review
+found no fault in the headroom of the new tail and slew sources at ss_cold
+and Y = 2.5 V, the switch's turn-off edge, short off-times at 1 MHz, the
+loop at ff_hot, the reference's start-up on both ramps and after VDD dips
+to 1.5 to 3.0 V, its loop gain, its junction leakage at 125 C and its noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R40
+     - tt, rz bench over eight samples on the merged netlist:
+       supply_shift_mismatch reads -0.030 uA at 3 sigma, met, but
+       signoff/pending still listed it, and a listed row that nothing
+       fails turns the verdict to SIGNOFF FAIL.
+     - medium
+     - The line was taken off the open items, and doc/failures.md,
+       Section 2.5, closed with that run.
+     - signoff run of signoff/orpin.toml.
+   * - R41
+     - ss_cold, settle bench, the -100 uA turn-on edge: Iz - Ix is
+       -0.525 uA at 100 ns, with (Y - X)/20 kOhm -0.016 uA and 1 pF dX/dt
+       -0.006 uA, so the core's own settling is -0.535 uA against its
+       0.5 uA share of the budget. The same edge with Y held gives
+       -0.424 uA. The row (1 uA) is met.
+     - low
+     - Open. The share is the tail of the off-side NMOS mirror and ncas
+       (doc/failures.md, Section 1.4). More keep-alive current would
+       shorten it, at a cost in r_z and noise.
+     - settle bench, whose log gives the three terms for each edge; the
+       row turn_on_settling.
+   * - R42
+     - The README and the datasheet gave the figures of the CI run on
+       commit 70a51f0, before the new op-amp and reference (supply
+       246 uA against 288 uA at tt, stability 66.1 against 52.9 degrees
+       at ff_hot), and no turn-on row.
+     - low
+     - Both were made again from the CI run of this release, with the new
+       rows.
+     - README, Section 2; doc/datasheet.md, Section 4.
+   * - R43
+     - x_ff_hot_rc_high, dac bench over the project's eight samples: the
+       span is 6.773 and 6.792 uA in samples 5 and 4 (6.863 uA nominal),
+       and 6.713 uA at 3 sigma over 30 samples, under the 6.8 uA of the
+       plan's budget. A 6.8 uA span needs an LSB of 0.2194 uA there, and
+       dac_lsb_mismatch at x_ss_cold_rc_low (0.2862 uA at 3 sigma over
+       30 samples) leaves less than 0.5 % to scale the LSB up, against the
+       1.3 % needed.
+     - low
+     - Open. The reference's own mismatch (the PTAT cell's mirror and the
+       output copies) must fall by about a third, or the span budget be
+       restated at what the trim needs. The nominal span rows are met at
+       every corner and crossing.
+     - None yet; a dac_span row over mismatch at the crossing corners
+       would.
+   * - R44
+     - ss_cold, 1 us VDD ramp, one DAC unit's copy on ndac: the reference
+       reaches 1 % of its final current 15.8 us after VDD reaches 4.5 V
+       (13.1 us at tt), while the startup row, at most 10 us, watches
+       only nbias. good rises 63.6 us after the ramp, so no search runs on
+       an unsettled reference, but no row holds that margin.
+     - low
+     - Open. The startup bench is to print the time from ndac settling to
+       good rising, with a row on a least margin.
+     - None yet; the reviewer's runs show 18 us or more of margin at
+       ss_cold, tt, ff_hot and x_ss_cold_high.
