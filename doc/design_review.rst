@@ -590,11 +590,13 @@ to 1.5 to 3.0 V, its loop gain, its junction leakage at 125 C and its noise.
        Section 2.5, closed with that run.
      - signoff run of signoff/orpin.toml.
    * - R41
-     - ss_cold, settle bench, the -100 uA turn-on edge: Iz - Ix is
-       -0.525 uA at 100 ns, with (Y - X)/20 kOhm -0.016 uA and 1 pF dX/dt
-       -0.006 uA, so the core's own settling is -0.535 uA against its
-       0.5 uA share of the budget. The same edge with Y held gives
-       -0.424 uA. The row (1 uA) is met.
+     - ss_cold, settle bench, the -100 uA turn-on edge, on the op-amp's
+       own branch (commit d73f8f0): Iz - Ix is -0.525 uA at 100 ns, with
+       (Y - X)/20 kOhm -0.016 uA and 1 pF dX/dt -0.006 uA, so the core's
+       own settling is -0.535 uA against its 0.5 uA share of the budget.
+       The same edge with Y held gives -0.424 uA. In the CI run on commit
+       397885e, with the new reference, the share is -0.563 uA. The row
+       (1 uA) is met.
      - low
      - Open. The share is the tail of the off-side NMOS mirror and ncas
        (doc/failures.md, Section 1.4). More keep-alive current would

@@ -196,7 +196,9 @@ The worst turn-on case is the -100 uA edge at ss_cold. There X has followed
 within 0.023 uA of the two terms, and the rest is the core's own settling
 of the NMOS mirror and the ncas line (Section 1.4). Taken as Iz - Ix less
 the two terms it is 0.535 uA, over its 0.5 uA share of the budget, while the
-row's 1 uA is met (design review R41, open). On the +100 uA edge X first dips by about
+row's 1 uA is met (design review R41, open). With the DAC reference of
+Section 3.17 the CI run on commit 397885e gave 0.553 uA for the row and
+0.563 uA for the share. On the +100 uA edge X first dips by about
 0.1 V, while the source takes its 100 uA before the loop answers, and
 then overshoots. At tt it reaches 2.75 V 38 ns after the edge and is back
 within the row by 100 ns (a copy of the settle deck run by hand with
