@@ -138,7 +138,7 @@ to 2.4 V in 5 ns while Ix steps by 100 uA. 100 ns after that edge Iz is
 within 0.553 uA of Ix at worst (ss_cold, the -100 uA edge, turn_on_settling)
 and within 0.235 uA after 200 ns. By then X has followed Y, so that
 (Y - X)/20 kOhm and 1 pF times dX/dt together come to 0.11 uA or less at
-every corner, and X slews at 22.0 V/us or more each way at ss_cold. The
+every corner, and X slews at 21.9 V/us or more each way at ss_cold. The
 op-amp's tail and second stage run at 40 uA. The second stage's added
 20 uA enters the P follower's gate beside the replica string, so the
 followers' Iq stays at 20 uA, and the Miller capacitor is 0.8 pF with a
@@ -158,7 +158,7 @@ parasitic PNPs across one resistor and a follower sets one VBE across
 another of the same type, and their sum cancels the resistor's temperature
 coefficient. The LSB is 0.2464 uA at tt and 0.2247 to 0.2753 uA over the
 five corners, and it moves -0.6 % from ss_cold to ss_hot and +0.4 % from
-ff_cold to ff_hot. Its code-32 current moves by at most 0.0042 uA from
+ff_cold to ff_hot. Its code-32 current moves by at most 0.0043 uA from
 VDD 4.5 to 5.5 V, because the feeders of pdac are cascoded from VDDL, so
 supply_shift_mismatch is met (doc/failures.md, Sections 2.5, 3.15 to 3.17).
 The reference and the op-amp's added sources take the supply current at tt
@@ -228,7 +228,7 @@ gave the next table.
 
 At the crossing corners (doc/crossings.md, `make crossings` on commit
 b6911ba, the netlists of the CI run, 62 runs) every row is met. There the
-LSB lies from 0.2214 uA (ff transistors, high passives, 125 C) to 0.2791 uA
+LSB lies from 0.2213 uA (ff transistors, high passives, 125 C) to 0.2791 uA
 (ss transistors, low passives, -40 C), the span is at least 6.86 uA, and
 turn_on_settling is at most 0.508 uA. Two items of the design review stay
 open beside R41. Over mismatch at the crossing of ff transistors with high
@@ -239,7 +239,7 @@ the bias alone, while the DAC reference settles up to 15.8 us after VDD
 reaches 4.5 V; good rises at least 18 us later in the reviewer's runs, but
 no row holds that margin (R44).
 
-In the top runs of the CI run the search took 27.1 to 27.9 us from good to
+In the top runs of the CI run the search took 27.0 to 27.9 us from good to
 done. One top run at tt, pinned to one core, took 50 s of wall-clock time
 (`taskset -c 3 ngspice -b` on the deck that `make top` wrote, 2026-12-24,
 with the core as a schematic).

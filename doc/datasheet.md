@@ -12,9 +12,9 @@ the Z current on a 4 pF MIM capacitor and reads its sign with a StrongARM
 comparator.
 
 Every figure in this datasheet was made by the `signoff run` of
-signoff/orpin_core.toml and signoff/orpin.toml that `.ci/run` made on a fresh
-clone of commit 70a51f0 on 2026-12-25 (the CI run), unless a figure names
-another run. Its corners are tt (5.0 V, 1.8 V, 27 C), ss_cold and ss_hot
+signoff/orpin_core.toml, signoff/orpin_comparator.toml and signoff/orpin.toml
+that `.ci/run` made on a fresh clone of commit 397885e on 2026-12-25 (the CI
+run), unless a figure names another run. Its corners are tt (5.0 V, 1.8 V, 27 C), ss_cold and ss_hot
 (4.5 V, 1.71 V, -40 C and 125 C, high resistors and capacitors), and ff_cold
 and ff_hot (5.5 V, 1.89 V, -40 C and 125 C, low resistors and capacitors).
 
@@ -70,23 +70,29 @@ that its 20 kOhm stays in place at X and the op-amp's offset over it is part
 of the offset that is trimmed. The converter must hold its power switch in
 that state while done = 0.
 
-In run mode Iz settles within 0.46 uA of Ix 100 ns after a step of 100 uA
-with 1 ns edges, and within 0.20 uA after 200 ns, at Y of 1.8 and 2.4 V
-(settle bench, worst at ss_cold). A code found at power-up at one end of the
-temperature range leaves at most 0.21 uA at the other end (drift bench,
-found at -40 C and held at 125 C at ss), and a move of VDD from 4.5 to 5.5 V
-after the trim moves the offset by up to 0.073 uA (rz bench, ff_cold), and by
-0.101 uA at 3 sigma over eight samples at tt. Each of these adds to the
-offset after calibration that the offset rows give. The output noise figures leave out the noise of
+In run mode Iz settles within 0.453 uA of Ix 100 ns after a step of 100 uA
+with 1 ns edges, and within 0.221 uA after 200 ns, at Y of 1.8 and 2.4 V
+(settle bench, worst at ss_cold). At the switch's turn-on, where Y rises
+from 1.8 to 2.4 V in 5 ns together with a step of 100 uA, Iz is within
+0.553 uA of Ix 100 ns after the edge and within 0.235 uA after 200 ns (settle
+bench, turn_on_settling, worst at ss_cold), because X slews at 21.9 V/us or
+more each way at ss_cold (30.3 and 41.6 V/us at tt) and has followed Y by
+then. A code found at power-up at one end of the temperature range leaves
+at most 0.234 uA at the other end, and 0.254 uA with 2 uA through the source
+during the search and after it (drift bench, worst at ff_cold and ff_hot).
+A move of VDD from 4.5 to 5.5 V after the trim moves the offset by up to
+0.011 uA (rz bench, ss_hot), and by 0.030 uA at 3 sigma over eight samples
+at tt. Each of these adds to the offset after calibration that the offset
+rows give. The output noise figures leave out the noise of
 the source's own 20 kOhm, the Y drive and the Z load, which are noiseless in
 the noise bench.
 
 ## 3 Power-up and calibration
 
 The supplies may rise in either order, with VDD ramps from 1 us to 100 us.
-good rises once VDD passes the power-good trip point (good_rise, 3.88 V at
-worst, 4.02 V at 3 sigma over eight samples at ss_cold) with the bias
-running, and falls again below good_hold (3.58 V at worst, 3.72 V at
+good rises once VDD passes the power-good trip point (good_rise, 3.72 V at
+worst, 3.74 V at 3 sigma over eight samples at ss_cold) with the bias
+running, and falls again below good_hold (3.43 V at worst, 3.46 V at
 3 sigma). The search starts only when rst_n and good are both high, and a fall
 of good restarts it. While VDDL is absent the code lines sit at 0 V and Z
 carries up to 8 uA of untrimmed current.
@@ -104,7 +110,10 @@ high.
 | 25 | 0 | 0 | 0 | load attached, half unit off, done = 1 |
 
 done rises 28 clock cycles after rst_n and good are both high, within the
-40 cycles allowed. The half unit lifts the decision threshold by half an LSB,
+40 cycles allowed. In the CI run's top runs the search took 27.0 to 27.9 us
+from good to done. CAP is reset to VREF, which orpin_vref divides from VDDL
+as 5/9 of it (0.95 to 1.05 V over the supply range), with at most 14.3 kOhm
+of source resistance. The half unit lifts the decision threshold by half an LSB,
 so the search rounds and the run-mode residual lies within plus or minus
 half an LSB. An exact tie leaves CAP at VREF, which does not read high, so
 the lower code is kept. In the calibration plot (Section 8) VREF is pulled
@@ -115,87 +124,123 @@ back within the 1 us reset.
 
 The next table gives every row of the specification and of the project with
 its limit and its worst figure over the five corners. The Source column says
-what was simulated. "Extracted core" is the netlist that Magic extracts from
-the core's GDS with wiring capacitance, and the other blocks are schematics
-with junction areas and estimated wire loads. The sign-off tool words every
-row "on the schematic", although the core is extracted in every bench that
-holds it (this label is listed as a tool item in signoff/pending). Mismatch
-rows use eight fixed-seed samples at tt, and at ss_cold for the two
-power-good rows. Every row is met except supply_shift_mismatch, which misses
-its 0.1 uA by 1 nA and is listed open; its mean comes from the DAC.
+what was simulated. "Extracted core" and "extracted comparator" are the
+netlists that Magic extracts from their GDS with wiring capacitance, and the
+other blocks are schematics with junction areas and estimated wire loads.
+The sign-off tool words every row of signoff/orpin.toml "on the schematic",
+although the core and the comparator are extracted in every bench that
+holds them (this label is listed as a tool item in signoff/pending).
+Mismatch rows use eight fixed-seed samples at tt, and at ss_cold for
+current_gain_mismatch and the two power-good rows. Every row is met.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | current_gain | at most 3 % | 0.058 % | ff_hot | dc | extracted core |
 | nonlinearity | at most 2 uA | 0.015 uA | ff_hot | dc | extracted core |
-| offset | at most 0.5 uA | 0.078 uA | ss_cold | top | extracted core, whole circuit |
-| offset_mismatch | at most 0.5 uA | 0.121 uA | tt, sample 6 of 8 | top | extracted core, whole circuit |
-| offset_before_calibration (stretch) | printed | 0.033 to 0.196 uA | over the corners | top | extracted core, whole circuit |
-| bandwidth | at least 5 MHz | 18.0 MHz | ss_hot | ac | extracted core |
-| input_resistance | at most 50 ohm | 28.4 ohm | ss_cold | ac | extracted core |
-| output_noise | at most 20 nA | 9.30 nA | ff_hot | noise | extracted core, estimate from .noise |
-| supply_current | at most 500 uA | 246.2 uA | tt | top | extracted core, whole circuit |
-| function_typical | at most 6 uA | 0.044 uA | tt | top | extracted core, whole circuit |
-| function | at most 6 uA | 0.130 uA | ff_hot | top | extracted core, whole circuit |
-| stability | at least 45 deg | 66.1 deg | ff_hot | loop | extracted core |
-| startup | at most 10 us | 3.94 us | ss_hot | startup | schematic (orpin_bias) |
+| offset | at most 0.5 uA | 0.101 uA | ff_cold | top | extracted core, whole circuit |
+| offset_mismatch | at most 0.5 uA | 0.124 uA | tt, sample 4 of 8 | top | extracted core, whole circuit |
+| offset_before_calibration (stretch) | printed | 0.080 to 0.218 uA | over the corners | top | extracted core, whole circuit |
+| bandwidth | at least 5 MHz | 22.1 MHz | ss_hot | ac | extracted core |
+| input_resistance | at most 50 ohm | 8.08 ohm | ss_cold | ac | extracted core |
+| output_noise | at most 20 nA | 8.99 nA | ff_hot | noise | extracted core, estimate from .noise |
+| supply_current | at most 500 uA | 307.5 uA | tt | top | extracted core, whole circuit |
+| function_typical | at most 6 uA | 0.106 uA | tt | top | extracted core, whole circuit |
+| function | at most 6 uA | 0.106 uA | tt | top | extracted core, whole circuit |
+| stability | at least 45 deg | 53.0 deg | ff_hot | loop | extracted core |
+| startup | at most 10 us | 6.73 us | ss_cold | startup | schematic (orpin_bias) |
 | model_agreement | at most 0.6 uA | 0.011 uA | ff_hot | model | model against the extracted core |
 | calibration_yield (stretch) | at least 99 % | 100 % | every corner | model | model |
-| dynamic_range (stretch) | at least 74 dB | 77.6 dB | ff_hot | model | model, noise estimated from .noise |
+| dynamic_range (stretch) | at least 74 dB | 77.9 dB | ff_hot | model | model, noise estimated from .noise |
 | logic_bench | 0 failures | 0 | | logic | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | | logic | RTL in Icarus |
 | setup_slack | at least 0 ns | 7.32 ns | slow Liberty corner | flow | routed sky130_fd_sc_hd netlist |
 | hold_slack | at least 0 ns | 0.123 ns | fast Liberty corner | flow | routed netlist |
 | route_violations | 0 | 0 | | flow | routed netlist |
 | core_gain | at most 0.5 % | 0.0097 % | ff_cold | core | extracted core alone, ideal bias |
-| model_against_null | at most 0.5 | 0.096 | ss_hot | model | model against the extracted core |
-| rz_output | at least 50 MOhm | 73.6 MOhm | ff_hot | rz | extracted core |
-| supply_shift | within 0.1 uA | -0.073 uA | ff_cold | rz | extracted core, whole analog circuit |
-| supply_shift_mismatch | within 0.1 uA at 3 sigma | -0.101 uA, open | tt, 8 samples | rz | extracted core, whole analog circuit |
-| settling | at most 1 uA | 0.462 uA | ss_cold | settle | extracted core, whole analog circuit |
-| trim_drift | at most 0.5 uA | 0.211 uA | ss_cold | drift | extracted core, whole circuit |
-| dac_lsb | 0.2125 to 0.2875 uA | 0.232 to 0.283 uA | ss_hot, ff_cold | dac | schematic (orpin_dac, orpin_bias) |
-| dac_span | at least 6.8 uA | 7.18 uA | ss_hot | dac | schematic |
-| dac_carry | within 0.06 uA | 0.00035 uA | ss_cold | dac | schematic |
-| dac_carry_mismatch | within 0.06 uA at 3 sigma | 0.025 uA | tt, 8 samples | dac | schematic |
-| dac_half | 0.4 to 0.6 | 0.463 to 0.475 | ss_hot, ff_cold | dac | schematic |
-| dac_zi_shift | at most 0.03 uA | 0.0092 uA | ff_cold | dac | schematic |
-| comparator_decision | at most 330 ns | 3.67 ns | ss_hot | comparator | schematic |
-| vref_source | at most 15 kOhm | 14.3 kOhm | ss_hot | comparator | schematic |
+| decision_time | at most 330 ns | 7.06 ns | ss_cold | decision | extracted comparator alone |
+| current_gain_mismatch | at most 3 % at 3 sigma | 1.31 % | ss_cold, 8 samples | dc | extracted core |
+| model_against_null | at most 0.5 | 0.164 | ff_hot | model | model against the extracted core |
+| rz_output | at least 50 MOhm | 73.5 MOhm | ff_hot | rz | extracted core |
+| supply_shift | within 0.1 uA | 0.011 uA | ss_hot | rz | extracted core, whole analog circuit |
+| supply_shift_mismatch | within 0.1 uA at 3 sigma | -0.030 uA | tt, 8 samples | rz | extracted core, whole analog circuit |
+| settling | at most 1 uA | 0.453 uA | ss_cold | settle | extracted core, whole analog circuit |
+| turn_on_settling | at most 1 uA | 0.553 uA | ss_cold | settle | extracted core, whole analog circuit |
+| trim_drift | at most 0.5 uA | 0.234 uA | ff_cold | drift | extracted core, whole circuit |
+| trim_drift_large | at most 0.5 uA | 0.254 uA | ff_hot, -2 uA in calibration | drift | extracted core, whole circuit |
+| dac_lsb | 0.2125 to 0.2875 uA | 0.2247 to 0.2753 uA | ss_hot, ff_hot | dac | schematic (orpin_dac, orpin_bias) |
+| dac_lsb_mismatch | 0.2125 to 0.2875 uA at 3 sigma | 0.2392 to 0.2530 uA | tt, 8 samples | dac | schematic |
+| dac_span | at least 6.8 uA | 6.97 uA | ss_hot | dac | schematic |
+| dac_carry | within 0.06 uA | 0.0003 uA | ss_cold | dac | schematic |
+| dac_carry_mismatch | within 0.06 uA at 3 sigma | 0.030 uA | tt, 8 samples | dac | schematic |
+| dac_supply_shift | within 0.03 uA | 0.0042 uA | ss_cold | dac | schematic |
+| dac_half | 0.4 to 0.6 | 0.460 to 0.468 | ss_hot, ff_cold | dac | schematic |
+| dac_zi_shift | at most 0.03 uA | 0.0088 uA | ff_cold | dac | schematic |
+| comparator_decision | at most 330 ns | 7.05 ns | ss_cold | comparator | extracted comparator, VREF and CAP |
+| vref_source | at most 15 kOhm | 14.3 kOhm | ss_hot | comparator | schematic (orpin_vref) |
 | bias_current | 5 to 20 uA | 5.86 to 18.4 uA | ss_cold, ff_hot | startup | schematic |
-| good_hold | at most 4.0 V | 3.58 V | ss_cold | good | schematic |
-| good_rise | at most 4.25 V | 3.88 V | ss_cold | good | schematic |
-| good_hold_mismatch | at most 4.0 V at 3 sigma | 3.72 V | ss_cold, 8 samples | good | schematic |
-| good_rise_mismatch | at most 4.25 V at 3 sigma | 4.02 V | ss_cold, 8 samples | good | schematic |
+| good_hold | at most 4.0 V | 3.43 V | ss_hot | good | schematic |
+| good_rise | at most 4.25 V | 3.72 V | ss_hot | good | schematic |
+| good_hold_mismatch | at most 4.0 V at 3 sigma | 3.46 V | ss_cold, 8 samples | good | schematic |
+| good_rise_mismatch | at most 4.25 V at 3 sigma | 3.74 V | ss_cold, 8 samples | good | schematic |
 | tgate_load | at most 1000 ohm | 869.8 ohm | ss_hot | tgate | schematic |
 | tgate_cap | at most 5000 ohm | 814.5 ohm | ss_hot | tgate | schematic |
 | level_shifter_rails | at most 100 mV | 0.017 mV | ff_cold | level_shifter | schematic |
 | level_shifter_rise | at most 20 ns | 1.30 ns | ss_hot | level_shifter | schematic |
 | level_shifter_fall | at most 20 ns | 1.70 ns | ss_hot | level_shifter | schematic |
-| offset_large | at most 0.5 uA | 0.129 uA | tt, -3.65 uA in calibration | top | extracted core, whole circuit |
-| power_up_offset | at most 0.5 uA | 0.078 uA | ss_cold 1 us ramp, VDDL first | power | extracted core, whole circuit |
+| offset_large | at most 0.5 uA | 0.227 uA | ss_cold, -3.65 uA in calibration | top | extracted core, whole circuit |
+| power_up_offset | at most 0.5 uA | 0.099 uA | tt, 1 us ramp, VDDL first | power | extracted core, whole circuit |
 | power_up_search | search ends (1) | 1 in all 12 cases | tt, ss_cold and ff_hot | power | extracted core, whole circuit |
-| recalibration_offset | at most 0.5 uA | 0.078 uA | ss_cold | power | extracted core, whole circuit |
+| recalibration_offset | at most 0.5 uA | 0.099 uA | tt | power | extracted core, whole circuit |
 | recalibration_search | search ends again (1) | 1 in all 3 cases | tt, ss_cold and ff_hot | power | extracted core, whole circuit |
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the output noise and the dynamic range are estimates from
 .noise in the calibrated state (codes 32 and 63, the worse one). The noise
-bench lists each device's share of the worse code. At ff_hot the largest is
-the DAC reference's xvgs (2.98 nA of 9.30 nA, at code 63), then nine devices
-of the extracted core, renumbered by the extraction (0.97 nA each). At
-every corner four to eight devices that the kit gives negative thermal
-noise have negative shares (a level shifter's NMOS at every corner,
-xtg_load's NMOS at ff_cold), each smaller than 0.005 nA in magnitude, and
-together they hide less than 0.0001 % of the figure, so the row is judged on the figure as printed. The drawn core
-occupies 20,314 um2.
+bench lists each device's share of the worse code. At ff_hot the ten largest
+are devices of the extracted core, renumbered by the extraction (0.97 nA
+each, of 8.99 nA). At every corner four to nine devices that the kit gives
+negative thermal noise have negative shares (a level shifter's NMOS at every
+corner, xtg_load's NMOS at ff_cold), each smaller than 0.005 nA in
+magnitude, and together they hide less than 0.00002 % of the figure, so the
+row is judged on the figure as printed. The drawn core occupies
+20,314 um2 and the drawn comparator 1,102 um2.
+
+The DAC's unit current is set by a PTAT current and a VBE current over two
+n+ diffusion resistors of one type, whose sum cancels the resistor's
+temperature coefficient. The next table gives the LSB, the span and the
+movement of the code-32 current from VDD 4.5 to 5.5 V at each corner (dac
+bench). From -40 to 125 C the LSB moves -0.6 % at ss and +0.4 % at ff.
+
+| Corner | LSB (uA) | Span, smaller half (uA) | Code-32 current over VDD (uA) |
+|---|---|---|---|
+| tt | 0.2464 | 7.64 | 0.0013 |
+| ss_cold | 0.2260 | 7.01 | 0.0042 |
+| ss_hot | 0.2247 | 6.97 | 0.0010 |
+| ff_cold | 0.2742 | 8.50 | 0.0024 |
+| ff_hot | 0.2753 | 8.53 | 0.0011 |
+
+The comparator's decision time on its own extracted netlist, with 5 mV of
+either sign at VREF behind 14 kOhm and 4 pF on inm, and 5 kOhm and 4 pF on
+inp, is given in the next table (decision bench of
+signoff/orpin_comparator.toml).
+
+| Corner | +5 mV (ns) | -5 mV (ns) |
+|---|---|---|
+| tt | 4.22 | 1.37 |
+| ss_cold | 7.06 | 2.40 |
+| ss_hot | 5.06 | 1.78 |
+| ff_cold | 3.23 | 1.00 |
+| ff_hot | 3.18 | 1.16 |
 
 Outside the five corners, at the crossings of the specification's ranges
-(doc/crossings.md, `make crossings` on commit 73e277d), every row is met
-except dac_lsb and dac_span with the DAC reference's transistors and
-resistor crossed, and dac_lsb at ss, -40 C and 5.5 V. These are listed in
-signoff/pending with their figures. Those runs held the keep-alive resistor
-that the PMOS later replaced, so their core figures are of that version.
+(doc/crossings.md, `make crossings` on commit b6911ba, the netlists of the CI
+run), every row is met. The LSB there lies from 0.2213 uA (ff transistors,
+high passives, 125 C) to 0.2791 uA (ss transistors, low passives, -40 C),
+and within 0.2153 to 0.2872 uA at 3 sigma over eight samples; the span is
+at least 6.86 uA; the turn-on row reads at most 0.508 uA. Over mismatch at
+the crossing of ff transistors with high passives the span falls to
+6.77 uA in two of eight samples, under the 6.8 uA of the design's budget
+(design review R43, listed open).
 
 ## 5 Model
 
@@ -223,19 +268,19 @@ The table gives the parameters and the model's figures at each corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| mirror input current at Ix = 0, follower and keep-alive (uA) | 38.87 | 28.91 | 40.76 | 39.49 | 60.40 |
-| op-amp offset Vos (uV) | 5.8 | 11.0 | 18.3 | 3.5 | 4.8 |
-| top mirror error at that current (%) | 0.014 | 0.005 | 0.027 | 0.009 | 0.192 |
+| mirror input current at Ix = 0, follower and keep-alive (uA) | 38.87 | 28.92 | 40.77 | 39.49 | 60.40 |
+| op-amp offset Vos (uV) | 25.0 | 113.8 | 228.8 | 25.5 | 32.2 |
+| top mirror error at that current (%) | 0.013 | 0.004 | 0.027 | 0.009 | 0.192 |
 | bottom mirror error at that current (%) | 0.005 | 0.006 | 0.076 | 0.005 | 0.254 |
-| DAC LSB (uA) | 0.254 | 0.247 | 0.232 | 0.283 | 0.273 |
-| half unit (uA) | 0.119 | 0.116 | 0.107 | 0.134 | 0.128 |
-| DAC current at code 32 (uA) | -0.042 | -0.170 | -0.003 | -0.063 | 0.098 |
-| extra current out of ZI at 1.0 V against 2.5 V (uA) | 0.0034 | 0.0062 | 0.0036 | 0.0117 | 0.0204 |
-| output noise, 1 kHz to 1 MHz (nA rms) | 7.89 | 6.99 | 8.01 | 7.98 | 9.30 |
-| dc_error_ua, model against transistors (uA) | 0.0023 | 0.0032 | 0.0028 | 0.0018 | 0.0106 |
-| null_error_ua, Iz = Ix against transistors (uA) | 0.046 | 0.181 | 0.029 | 0.069 | 0.128 |
+| DAC LSB (uA) | 0.246 | 0.226 | 0.225 | 0.274 | 0.275 |
+| half unit (uA) | 0.115 | 0.105 | 0.103 | 0.128 | 0.128 |
+| DAC current at code 32 (uA) | -0.104 | -0.199 | -0.043 | -0.176 | -0.017 |
+| extra current out of ZI at 1.0 V against 2.5 V (uA) | 0.0034 | 0.0052 | 0.0036 | 0.0113 | 0.0204 |
+| output noise, 1 kHz to 1 MHz (nA rms) | 7.53 | 6.60 | 7.70 | 7.56 | 8.99 |
+| dc_error_ua, model against transistors (uA) | 0.0025 | 0.0035 | 0.0034 | 0.0019 | 0.0108 |
+| null_error_ua, Iz = Ix against transistors (uA) | 0.107 | 0.204 | 0.059 | 0.182 | 0.066 |
 | calibration yield (%) | 100 | 100 | 100 | 100 | 100 |
-| dynamic range (dB) | 79.0 | 80.1 | 78.9 | 78.9 | 77.6 |
+| dynamic range (dB) | 79.5 | 80.6 | 79.3 | 79.4 | 77.9 |
 
 The calibration yield replays the search of orpin_sar, register for
 register, over 1,000 fixed-seed samples at each corner. Each sample draws
@@ -244,16 +289,17 @@ source and half unit, and the comparator offset about the corner's own
 values, and the yield is the share whose offset after calibration is within
 0.5 uA at every Y. The spreads come from the bench's own block runs with the
 kit's mismatch switch on, over 16 fixed seeds at the same corner. At tt they
-are 0.92 % (top mirror at its current at Ix = 0), 0.52 % (bottom mirror),
-3.3 mV (Vos), 1.8 % (LSB), 0.011 uA (carry step) and 3.7 mV (comparator),
-one sigma. At tt the residual offsets have a sigma of 0.074 uA and lie from
--0.132 to +0.148 uA.
+are 0.83 % (top mirror at its current at Ix = 0), 0.55 % (bottom mirror),
+3.0 mV (Vos), 0.84 % (LSB), 0.0089 uA (carry step) and 2.4 mV (comparator),
+one sigma. At tt the residual offsets have a sigma of 0.072 uA and lie from
+-0.129 to +0.137 uA.
 
 The drift bench replays the same search in the model with the parameters of
 block runs at the corner's temperature, and the residual with that code held
-with the parameters of block runs at the other end of the range. Its
-prediction agrees with the transistors within 0.012 uA at every corner, as
-README.md, Section 2.1, shows. The
+with the parameters of block runs at the other end of the range, with the
+same current through the source as the transistors' run (zero, +2 uA or
+-2 uA). Its prediction agrees with the transistors within 0.012 uA in every
+case, as README.md, Section 2.1, shows. The
 dynamic range is a 100 uA peak sine over the output noise from 1 kHz to
 1 MHz.
 
@@ -286,18 +332,20 @@ project. The table gives what catches each in the CI run.
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_kick_gate | the start-up device of orpin_bias has its gate on the wrong net | bias_current, 1.7e-6 uA at ss_cold |
-| dac_reference_half | the DAC reference resistor drawn at half its length | dac_lsb, 0.459 to 0.561 uA over the corners |
-| half_unit_gates | the gates of the half unit's two switches swapped in the script that types out the DAC netlist, so the half unit feeds ZI in run mode and not in calibration | dac_half, -0.463 to -0.475 over the corners |
+| dac_reference_half | the PTAT resistor of the DAC reference drawn at half its length | dac_lsb, 0.333 to 0.464 uA over the corners |
+| half_unit_gates | the gates of the half unit's two switches swapped in the script that types out the DAC netlist, so the half unit feeds ZI in run mode and not in calibration | dac_half, -0.460 to -0.468 over the corners |
 | layout_mirror_column | the two metal3 columns of the top mirror drawn at one x, shorting its two source nets | LVS of the core (signoff/orpin_core.toml) |
+| comparator_pmos_gates | the gate lines of the comparator's PMOS latch pair swapped, so that both devices are diodes | LVS of the comparator (signoff/orpin_comparator.toml) |
 | logic_sync_stage | one stage of the good synchroniser dropped | logic_bench, 3234 failed checks |
 | logic_kept_level | the trial bit kept on the wrong comparator level | logic_bench, 2759 failed checks |
 
 The model follows dac_reference_half. In one run of the model bench at tt on
-commit c871c22 with the patch applied (`signoff sim signoff/orpin.toml model
---corner tt`), the LSB was 0.502 uA against 0.254 uA, the half unit 0.240 uA
-against 0.119 uA, and the DAC current at code 32 -0.131 uA against
--0.041 uA. The transistors' error from Iz = Ix rose from 0.045 to 0.134 uA,
-and the model still agreed with them within 0.0023 uA.
+a copy of commit 397885e with the patch applied (`signoff sim -j 1
+signoff/orpin.toml model --corner tt`), the LSB was 0.389 uA against the CI
+run's 0.246 uA, the half unit 0.183 uA against 0.115 uA, and the DAC current
+at code 32 -0.166 uA against -0.104 uA. The transistors' error from Iz = Ix
+rose from 0.107 to 0.169 uA, and the model still agreed with them within
+0.0020 uA.
 
 ## 8 Plots
 
@@ -327,3 +375,7 @@ The model's residual offsets after calibration over 1,000 samples at tt:
 The layout of the core, drawn by layout/orpin_core.tcl (`make layout-png`):
 
 ![orpin_core layout](orpin_core_layout.png)
+
+The layout of the comparator, drawn by layout/orpin_comparator.tcl:
+
+![orpin_comparator layout](orpin_comparator_layout.png)
