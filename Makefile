@@ -54,7 +54,7 @@ netlists:
 # Magic exits 0 after a script error, so the log and the GDS are checked.
 layout: $(LAYOUT)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	mkdir -p $(BUILD)/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< \
