@@ -290,8 +290,8 @@ The sources are laid out as the next table shows.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block; orpin_analog and orpin wire them |
-| scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`), crossings_table.py, which writes doc/crossings.md, layout_png.py, which draws the layout picture (`make layout-png`), and datasheet_plots.py, which draws the datasheet's plots (`make datasheet`) |
-| layout/ | orpin_core.tcl and orpin_comparator.tcl, the Magic scripts that draw the core and the comparator (`make layout` writes both GDS files under build/layout/) |
+| scripts/ | orpin_dac.py, which types out the regular DAC netlist (`make netlists`), crossings_table.py, which writes doc/crossings.md, layout_png.py, which draws the layout pictures (`make layout-png`), and datasheet_plots.py, which draws the datasheet's plots (`make datasheet`) |
+| layout/ | orpin_core.tcl and orpin_comparator.tcl, the Magic scripts that draw the core and the comparator, and shapes.tcl, the drawing procedures that both source (`make layout` writes both GDS files under build/layout/) |
 | benches/ | ngspice decks named after the figures that they print (drift.sp is the held-code deck of the drift bench); bias_loads.spice, run_mode.spice and orpin_logic.spice, the bias's gate loads, the circuit in run mode at code 32 and the circuit with its search logic, which several decks include; model/, the block decks of the model bench; logic/ and logic.py, the Icarus testbenches of orpin_sar and the command that runs them |
 | rtl/ | orpin_sar and its d_cosim wrapper |
 | flow/ | the OpenROAD-flow-scripts configuration and constraints of orpin_sar, and run.py, which runs the flow and prints its slack and violations |
