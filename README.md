@@ -46,7 +46,11 @@ that `.ci/run` made on a fresh clone of commit 397885e on 2026-12-25, over the
 corners tt, ss_cold, ss_hot, ff_cold and ff_hot. All three runs ended SIGNOFF
 PASS. The whole of that `.ci/run` (tests, both GDS files and the three
 sign-off runs) took 38 min 19 s of wall-clock time on 8 cores, while `make
-crossings` (three runs at a time) and two review runs shared the cores. Mismatch rows use eight fixed-seed samples at tt, and at ss_cold for
+crossings` (three runs at a time) and two review runs shared the cores. A
+later `.ci/run` on a fresh clone of commit d5629a6, whose only changes are
+the layout scripts' shared procedures (the same GDS, shape for shape) and
+text, had the 8 cores to itself and took 26 min 36 s; all three runs ended
+SIGNOFF PASS with every figure of report.json equal to those above. Mismatch rows use eight fixed-seed samples at tt, and at ss_cold for
 current_gain_mismatch and the two power-good rows. In every bench of
 signoff/orpin.toml the core and the comparator are the netlists that Magic
 extracts from their GDS, with wiring capacitance, and the other blocks are
