@@ -78,8 +78,8 @@ xpcas2b  pcas2   pcas2   pc2m    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=
 * junction under a 6 um one leaks enough at 125 C to lift the LSB by about
 * 3 % at the same current.
 
-* The three NMOS of the cell and the follower sit in isolated p-wells on
-* their sources. Native cascodes with their gates on ng hold the drains of
+* xptatn1, xptatn2 and the follower xvben sit in isolated p-wells on their
+* sources. Native cascodes with their gates on ng hold the drains of
 * xptatn2 and xvben near ng, where the diode xptatn1 has its own, so the
 * cell loses no headroom and the LSB moves 0.4 % per volt at tt. xvben runs
 * at about the density of xptatn1, so vberes is within 10 mV of qe1 at tt.
