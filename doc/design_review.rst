@@ -638,3 +638,28 @@ to 1.5 to 3.0 V, its loop gain, its junction leakage at 125 C and its noise.
        good rising, with a row on a least margin.
      - None yet; the reviewer's runs show 18 us or more of margin at
        ss_cold, tt, ff_hot and x_ss_cold_high.
+
+
+9 Review of the power-up statements
+===================================
+
+The datasheet's power-up statements were checked against runs kept outside
+the project. The finding was repaired in the datasheet alone, and no run of
+the project covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R45
+     - A search during VDDL's ramp, with rst_n tied to VDDL, fails the
+       offset row. good can follow VDDL up with VDD absent. Z conveys
+       nothing while VDDL is absent.
+     - medium
+     - Datasheet, Sections 1 and 3, restated.
+     - None; documents only.

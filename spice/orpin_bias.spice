@@ -226,7 +226,7 @@ xinv2p   ready   late    vdd     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf
 
 * down to vddl
 xdown    goodb   ready   vss     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3               $ long, so a half-powered ready cannot beat xhold
-xhold    goodb   vss     vddl    vddl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, good stays low while vdd is absent
+xhold    goodb   vss     vddl    vddl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak pull-up, holds good low while vdd is absent once vddl passes its threshold
 xoutn    good    goodb   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum
 xoutp    good    goodb   vddl    vddl  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 nf=1 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ twice xoutn
 

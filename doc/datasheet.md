@@ -36,7 +36,7 @@ it and the search logic are at VDDL levels.
 | rst_cap | input | VDDL | 0 or VDDL | 1 resets CAP to VREF |
 | cmp_clk | input | VDDL | 0 or VDDL | comparator clock, decision on the rising edge |
 | cmp | output | VDDL | 0 or VDDL | 1 when CAP is above VREF, held through precharge |
-| good | output | VDDL | 0 or VDDL | power good, low while VDD is absent or low |
+| good | output | VDDL | 0 or VDDL | power good, low while VDD is absent or low once VDDL is within its range; it can follow VDDL up during VDDL's own ramp |
 
 The search logic, orpin_sar, has the pins in the next table. Its outputs are
 buffered by sky130_fd_sc_hd__buf_2 cells into orpin.
@@ -44,7 +44,7 @@ buffered by sky130_fd_sc_hd__buf_2 cells into orpin.
 | Pin | Direction | Function |
 |---|---|---|
 | clk | input | 1 MHz clock |
-| rst_n | input | active-low reset, released asynchronously; a later pulse recalibrates |
+| rst_n | input | active-low reset, held low until VDDL is within its range, then released asynchronously; a later pulse recalibrates |
 | good | input | from orpin; passes two flops and is ANDed into rst_n |
 | cmp | input | from orpin |
 | code[5:0], cal, rst_cap, cmp_clk | output | to orpin |
@@ -90,12 +90,13 @@ the noise bench.
 ## 3 Power-up and calibration
 
 The supplies may rise in either order, with VDD ramps from 1 us to 100 us.
-good rises once VDD passes the power-good trip point (good_rise, 3.72 V at
-worst, 3.74 V at 3 sigma over eight samples at ss_cold) with the bias
-running, and falls again below good_hold (3.43 V at worst, 3.46 V at
-3 sigma). The search starts only when rst_n and good are both high, and a fall
-of good restarts it. While VDDL is absent the code lines sit at 0 V and Z
-carries up to 8 uA of untrimmed current.
+rst_n must be held low until VDDL is within its range, because good watches
+VDD alone. A search made while VDDL ramps, with rst_n tied to VDDL, fails the
+offset row. good rises once VDD passes the power-good trip point (good_rise,
+3.72 V at worst, 3.74 V at 3 sigma over eight samples at ss_cold) with the
+bias running, and falls again below good_hold (3.43 V at worst, 3.46 V at
+3 sigma). The search starts only when rst_n and good are both high, and a
+fall of good restarts it. While VDDL is absent Z is not valid.
 
 The search takes one bit in four cycles of the clock, as the next table
 shows. Cycle 0 is the third rising clock edge after rst_n and good are both
