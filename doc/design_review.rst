@@ -643,9 +643,10 @@ to 1.5 to 3.0 V, its loop gain, its junction leakage at 125 C and its noise.
 9 Review of the power-up statements
 ===================================
 
-The datasheet's power-up statements were checked against runs kept outside
-the project. The finding was repaired in the datasheet alone, and no run of
-the project covers it.
+Runs kept outside the project found a rule for rst_n missing from the
+datasheet's power-up statements, and two of those statements false. The
+finding was repaired in the datasheet alone, and no run of the project
+covers it.
 
 .. list-table::
    :header-rows: 1
